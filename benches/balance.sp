@@ -1,0 +1,33 @@
+* balance  output at Iin = Ix, alpha 1/2
+.include ../spice/seslog.spice
+.include fixture.spice
+.param asel1=0 asel0=1
+
+* supply and reference
+vdd     vdd   0  {vdd}
+vsup    vsup  0  {vdd}
+xiref   vsup  iref  bench_iref
+
+* input at Ix
+iin     iin   0  100n
+xnorton iin   bench_norton
+
+* control pins through 1 kOhm
+vasel1  a1s 0  {asel1*vdd}
+vasel0  a0s 0  {asel0*vdd}
+ven     ens 0  {vdd}
+ra1     a1s a1 1k
+ra0     a0s a0 1k
+ren     ens en 1k
+
+xdut    vdd 0 iin iref iout en a1 a0 seslog
+vsense  iout iol 0
+xload   iol bench_load
+
+.control
+set num_threads=1
+op
+let error = 20*log10(i(vsense)/100n)
+echo "error_db = $&error"
+.endc
+.end

@@ -1,0 +1,298 @@
+# =============================================================================
+#  measure.py        Figures of merit from Seslog bench data
+# =============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+# -----------------------------------------------------------------------------
+#  Defaults
+# -----------------------------------------------------------------------------
+
+IX             = 100e-9     # A, input normalization current
+IW             = 100e-9     # A, output weight current
+FIT_LOW        = 30e-9      # A
+FIT_HIGH       = 300e-9     # A
+END_TOLERANCE  = 1e-9       # relative, on the fit range ends
+FIT_POINTS     = 3
+DROP_DB        = 3.0
+FINAL_WINDOW   = 0.02       # share of the record used for the final value
+
+
+# -----------------------------------------------------------------------------
+#  Input checks
+# -----------------------------------------------------------------------------
+
+def _vector(name, values, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a list of numbers") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name}: expected a flat list of numbers, got shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name}: {array.size} points, at least {minimum} needed")
+    bad = ~np.isfinite(array)
+    if bad.any():
+        index = int(np.argmax(bad))
+        raise ValueError(f"{name}: non-finite value {array[index]} at index {index}")
+    return array
+
+
+def _pair(x_name, x, y_name, y, minimum=1):
+    x = _vector(x_name, x, minimum)
+    y = _vector(y_name, y, minimum)
+    if x.size != y.size:
+        raise ValueError(f"{x_name} has {x.size} points but {y_name} has {y.size}")
+    return x, y
+
+
+def _scalar(name, value, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name}: non-finite value {number}")
+    if positive and number <= 0:
+        raise ValueError(f"{name}: {number:g} is not positive")
+    return number
+
+
+def _positive(name, array):
+    bad = array <= 0
+    if bad.any():
+        index = int(np.argmax(bad))
+        raise ValueError(f"{name}: value {array[index]:g} at index {index} is not positive")
+    return array
+
+
+def _increasing(name, array):
+    bad = np.diff(array) <= 0
+    if bad.any():
+        index = int(np.argmax(bad)) + 1
+        raise ValueError(f"{name}: not strictly increasing at index {index} "
+                         f"({array[index - 1]:g} then {array[index]:g})")
+    return array
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# -----------------------------------------------------------------------------
+#  Data files
+# -----------------------------------------------------------------------------
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    Returns a dict of float arrays keyed by the requested column names, which
+    are matched against the header without regard to case.
+    """
+    path = Path(path)
+    if isinstance(columns, str):
+        columns = [columns]
+    columns = list(columns)
+    if not columns:
+        raise ValueError("no columns requested")
+
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot be read ({error})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise ValueError(f"{path}: file is empty")
+
+    header_number, names = lines[0]
+    if all(_is_number(name) for name in names):
+        raise ValueError(f"{path}: line {header_number} holds numbers, not column names "
+                         "(was wr_vecnames set?)")
+    rows = lines[1:]
+    if not rows:
+        raise ValueError(f"{path}: no data rows below the header")
+
+    # parse rows
+    data = np.empty((len(rows), len(names)))
+    for index, (number, fields) in enumerate(rows):
+        if len(fields) != len(names):
+            raise ValueError(f"{path}: line {number} has {len(fields)} fields, "
+                             f"the header has {len(names)}")
+        try:
+            data[index] = [float(field) for field in fields]
+        except ValueError:
+            shown = " ".join(fields)[:80]
+            raise ValueError(f"{path}: line {number} does not parse as numbers: {shown}") from None
+    bad = ~np.isfinite(data)
+    if bad.any():
+        row, column = np.argwhere(bad)[0]
+        raise ValueError(f"{path}: line {rows[row][0]}, column {names[column]}: "
+                         f"non-finite value {data[row, column]}")
+
+    # pick columns
+    # ngspice writes a complex vector as two columns under one name (real,
+    # imaginary), and repeats the AC frequency scale when it is also listed.
+    # A repeat is accepted only when it equals the first column or is all zero.
+    lowered = [name.lower() for name in names]
+    table = {}
+    for column in columns:
+        positions = [index for index, name in enumerate(lowered) if name == column.lower()]
+        if not positions:
+            raise ValueError(f"{path}: no column {column!r} (header: {' '.join(names)})")
+        values = data[:, positions[0]]
+        for position in positions[1:]:
+            repeat = data[:, position]
+            if not (np.array_equal(repeat, values) or not repeat.any()):
+                raise ValueError(f"{path}: column {column!r} appears {len(positions)} times "
+                                 "with different values, as a complex vector does; "
+                                 "write its magnitude instead")
+        table[column] = values.copy()
+    return table
+
+
+# -----------------------------------------------------------------------------
+#  Transfer
+# -----------------------------------------------------------------------------
+
+def ideal_output(iin, alpha, ix=IX, iw=IW):
+    """Ideal law Iw*(Iin/Ix)**alpha."""
+    iin = _positive("iin", _vector("iin", iin))
+    alpha = _scalar("alpha", alpha)
+    ix = _scalar("ix", ix, positive=True)
+    iw = _scalar("iw", iw, positive=True)
+    return iw * (iin / ix) ** alpha
+
+
+def conformance_db(iin, iout, alpha, ix=IX, iw=IW):
+    """Per-point signed error 20*log10(iout/ideal) in dB."""
+    iin, iout = _pair("iin", iin, "iout", iout)
+    _positive("iout", iout)
+    return 20 * np.log10(iout / ideal_output(iin, alpha, ix, iw))
+
+
+def fit_exponent(iin, iout, low=FIT_LOW, high=FIT_HIGH):
+    """Least-squares slope of ln(iout) against ln(iin) for low <= iin <= high."""
+    iin, iout = _pair("iin", iin, "iout", iout)
+    low = _scalar("low", low, positive=True)
+    high = _scalar("high", high, positive=True)
+    if high <= low:
+        raise ValueError(f"fit range is empty: low {low:g} A, high {high:g} A")
+
+    inside = (iin >= low * (1 - END_TOLERANCE)) & (iin <= high * (1 + END_TOLERANCE))
+    count = int(inside.sum())
+    if count < FIT_POINTS:
+        raise ValueError(f"only {count} of {iin.size} points lie in {low:g} A <= iin <= {high:g} A, "
+                         f"the exponent fit needs at least {FIT_POINTS}")
+    x = iin[inside]
+    y = _positive("iout in the fit range", iout[inside])
+    if np.unique(x).size < 2:
+        raise ValueError("every point in the fit range has the same iin")
+
+    log_x = np.log(x)
+    log_y = np.log(y)
+    spread = log_x - log_x.mean()
+    return float(np.dot(spread, log_y - log_y.mean()) / np.dot(spread, spread))
+
+
+def exponent_error_pct(iin, iout, alpha, low=FIT_LOW, high=FIT_HIGH):
+    """Fitted exponent against the nominal one, 100*(fit/alpha - 1)."""
+    alpha = _scalar("alpha", alpha)
+    if alpha == 0:
+        raise ValueError("alpha must not be zero")
+    return 100 * (fit_exponent(iin, iout, low, high) / alpha - 1)
+
+
+def worst(values):
+    """Signed value of largest magnitude, the first one on a tie."""
+    values = _vector("values", values)
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+# -----------------------------------------------------------------------------
+#  Frequency response
+# -----------------------------------------------------------------------------
+
+def bandwidth_hz(freq, magnitude, reference=None):
+    """Frequency where the response first falls 3 dB below the reference.
+
+    The reference is the magnitude at the lowest frequency unless given. The
+    crossing is interpolated in dB against log10(freq). The drop is exactly
+    3.0 dB, so a single pole is reported 0.24 % below its pole frequency.
+    """
+    freq, magnitude = _pair("freq", freq, "magnitude", magnitude, minimum=2)
+    _positive("freq", freq)
+    _positive("magnitude", magnitude)
+    _increasing("freq", freq)
+
+    level = 20 * np.log10(magnitude)
+    if reference is None:
+        top = level[0]
+    else:
+        top = 20 * math.log10(_scalar("reference", reference, positive=True))
+    target = top - DROP_DB
+    if level[0] <= target:
+        raise ValueError(f"magnitude at the lowest frequency ({freq[0]:g} Hz) is already "
+                         f"{DROP_DB:g} dB below the reference")
+
+    below = np.nonzero(level <= target)[0]
+    if below.size == 0:
+        raise ValueError(f"response never falls {DROP_DB:g} dB up to {freq[-1]:g} Hz "
+                         f"(largest drop {top - level.min():.3f} dB)")
+    upper = int(below[0])
+    lower = upper - 1
+    log_freq = np.log10(freq)
+    share = (level[lower] - target) / (level[lower] - level[upper])
+    return float(10 ** (log_freq[lower] + share * (log_freq[upper] - log_freq[lower])))
+
+
+# -----------------------------------------------------------------------------
+#  Settling
+# -----------------------------------------------------------------------------
+
+def settle_time(time, value, t_start, tolerance_db=1.0, final=None):
+    """Time from t_start to the last sample outside +-tolerance_db of final.
+
+    The final value defaults to the mean over the last 2 % of the record. A
+    sample that is not positive counts as outside. Returns 0.0 when no sample
+    from t_start on is outside.
+    """
+    time, value = _pair("time", time, "value", value, minimum=2)
+    _increasing("time", time)
+    t_start = _scalar("t_start", t_start)
+    tolerance_db = _scalar("tolerance_db", tolerance_db, positive=True)
+    if not time[0] <= t_start <= time[-1]:
+        raise ValueError(f"t_start {t_start:g} s lies outside the record "
+                         f"({time[0]:g} s to {time[-1]:g} s)")
+
+    tail = time >= time[-1] - FINAL_WINDOW * (time[-1] - time[0])
+    if final is None:
+        final = float(value[tail].mean())
+    else:
+        final = _scalar("final", final)
+    if final <= 0:
+        raise ValueError(f"final value {final:g} is not positive")
+
+    # band check
+    ratio = np.where(value > 0, value / final, 1.0)
+    outside = (value <= 0) | (np.abs(20 * np.log10(ratio)) > tolerance_db)
+    if (outside & tail).any():
+        index = int(np.nonzero(outside & tail)[0][-1])
+        raise ValueError(f"not settled by the end of the record: value {value[index]:g} "
+                         f"at {time[index]:g} s is outside +-{tolerance_db:g} dB of {final:g}")
+
+    late = np.nonzero(outside & (time >= t_start))[0]
+    if late.size == 0:
+        return 0.0
+    return float(time[late[-1]] - t_start)

@@ -1,0 +1,176 @@
+# =============================================================================
+#  post.py           Sign-off post script for the Seslog benches
+# =============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+
+# -----------------------------------------------------------------------------
+#  Bench settings
+# -----------------------------------------------------------------------------
+
+ALPHAS          = (0.25, 0.5, 1.0)
+ALPHA_LABELS    = ("1/4", "1/2", "1")
+CONFORMANCE_SEL = 1                  # index of the alpha 1/2 file
+TRANSFER_FILES  = ("transfer_asel0.txt", "transfer_asel1.txt", "transfer_asel2.txt")
+AC_FILES        = ("ac_asel0.txt", "ac_asel1.txt", "ac_asel2.txt")
+WAKEUP_FILE     = "wakeup.txt"
+SPAN_LOW        = 10e-9              # A, transfer sweep must reach down to this
+SPAN_HIGH       = 1e-6               # A, and up to this
+SPAN_TOLERANCE  = 1e-6               # relative
+SETTLE_DB       = 1.0
+
+
+class _Source:
+    """Prefix errors raised while working on one file with its name."""
+
+    def __init__(self, path):
+        self.path = path
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is ValueError:
+            raise ValueError(f"{self.path}: {error}") from None
+        return False
+
+
+def _run_folder(arguments):
+    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set and no --dir was given")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ValueError(f"run folder {folder} does not exist")
+    return folder
+
+
+# -----------------------------------------------------------------------------
+#  Benches
+# -----------------------------------------------------------------------------
+
+def transfer(arguments, folder):
+    conformance = None
+    errors = []
+    report = []
+    for index, (alpha, label, name) in enumerate(zip(ALPHAS, ALPHA_LABELS, arguments.files)):
+        path = folder / name
+        table = measure.read_table(path, [arguments.iin, arguments.iout])
+        iin = table[arguments.iin]
+        iout = table[arguments.iout]
+        with _Source(path):
+            if np.any(np.diff(iin) <= 0):
+                raise ValueError(f"{arguments.iin} is not strictly increasing")
+            if iin[0] > SPAN_LOW * (1 + SPAN_TOLERANCE) or iin[-1] < SPAN_HIGH * (1 - SPAN_TOLERANCE):
+                raise ValueError(f"sweep covers {iin[0]:g} A to {iin[-1]:g} A, "
+                                 f"not {SPAN_LOW:g} A to {SPAN_HIGH:g} A")
+            points = measure.conformance_db(iin, iout, alpha)
+            fitted = measure.fit_exponent(iin, iout)
+            error = measure.exponent_error_pct(iin, iout, alpha)
+        if index == CONFORMANCE_SEL:
+            conformance = points
+        errors.append(error)
+        report.append((label, fitted, error, measure.worst(points), iin.size))
+
+    print(f"{'alpha':<6} {'exponent':>9} {'error %':>9} {'worst dB':>9} {'points':>7}",
+          file=sys.stderr)
+    for label, fitted, error, worst_db, count in report:
+        print(f"{label:<6} {fitted:9.5f} {error:+9.3f} {worst_db:+9.3f} {count:7d}",
+              file=sys.stderr)
+
+    figures = [("conformance_db", value) for value in conformance]
+    figures += [("exponent_error_pct", value) for value in errors]
+    return figures
+
+
+def ac(arguments, folder):
+    figures = []
+    for name in arguments.files:
+        path = folder / name
+        table = measure.read_table(path, [arguments.frequency, arguments.magnitude])
+        with _Source(path):
+            figures.append(("bandwidth_hz", measure.bandwidth_hz(table[arguments.frequency],
+                                                                 table[arguments.magnitude])))
+    return figures
+
+
+def wakeup(arguments, folder):
+    path = folder / arguments.file
+    table = measure.read_table(path, [arguments.time, arguments.iout])
+    with _Source(path):
+        settle = measure.settle_time(table[arguments.time], table[arguments.iout],
+                                     arguments.t_start, SETTLE_DB)
+    return [("settle_us", settle * 1e6)]
+
+
+# -----------------------------------------------------------------------------
+#  Command line
+# -----------------------------------------------------------------------------
+
+def _parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+
+    parser = argparse.ArgumentParser(
+        prog="python3 -m seslog.post",
+        description="Print Seslog sign-off figures as 'name = number' lines.")
+    benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    bench = benches.add_parser("transfer", parents=[common],
+                               help="conformance and exponent error")
+    bench.add_argument("--files", nargs=3, default=list(TRANSFER_FILES),
+                       metavar=("ASEL0", "ASEL1", "ASEL2"),
+                       help="data files for alpha 1/4, 1/2 and 1")
+    bench.add_argument("--iin", default="iin", help="input current column")
+    bench.add_argument("--iout", default="iout", help="output current column")
+    bench.set_defaults(run=transfer)
+
+    bench = benches.add_parser("ac", parents=[common], help="-3 dB bandwidth")
+    bench.add_argument("--files", nargs=3, default=list(AC_FILES),
+                       metavar=("ASEL0", "ASEL1", "ASEL2"),
+                       help="data files for alpha 1/4, 1/2 and 1")
+    bench.add_argument("--frequency", default="frequency", help="frequency column")
+    bench.add_argument("--magnitude", default="magnitude", help="linear magnitude column")
+    bench.set_defaults(run=ac)
+
+    bench = benches.add_parser("wakeup", parents=[common], help="settling after wake-up")
+    bench.add_argument("--t-start", type=float, required=True, metavar="SECONDS",
+                       help="time of the wake-up event")
+    bench.add_argument("--file", default=WAKEUP_FILE, help="data file")
+    bench.add_argument("--time", default="time", help="time column")
+    bench.add_argument("--iout", default="iout", help="output current column")
+    bench.set_defaults(run=wakeup)
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        figures = arguments.run(arguments, _run_folder(arguments))
+        if not figures:
+            raise ValueError("no figures were computed")
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise ValueError(f"{name} came out as {value}")
+    except ValueError as error:
+        print(f"seslog.post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    # Figures are printed only after all of them were computed, so a failure
+    # never leaves part of a result on stdout.
+    for name, value in figures:
+        print(f"{name} = {value:.6e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

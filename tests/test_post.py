@@ -1,0 +1,241 @@
+# =============================================================================
+#  test_post.py      Command-line tests of seslog.post
+# =============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "measure"
+FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$")
+IIN = np.logspace(-8, -6, 41)
+FREQ = np.logspace(1, 7, 301)
+TIME = np.arange(1001) * 0.1e-6
+
+
+# -----------------------------------------------------------------------------
+#  Helpers
+# -----------------------------------------------------------------------------
+
+def write_table(path, columns):
+    """Write columns the way ngspice wrdata does with wr_vecnames."""
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = ["".join(f" {name:<16}" for name in names)]
+    lines += ["".join(f" {value: .9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def power_law(iin, exponent, intercept_db=0.0):
+    return 100e-9 * 10 ** (intercept_db / 20) * (iin / 100e-9) ** exponent
+
+
+def transfer_files(folder, iin=IIN):
+    write_table(folder / "transfer_asel0.txt", {"iin": iin, "iout": power_law(iin, 0.25)})
+    write_table(folder / "transfer_asel1.txt", {"iin": iin, "iout": power_law(iin, 0.47, 0.3)})
+    write_table(folder / "transfer_asel2.txt", {"iin": iin, "iout": power_law(iin, 1.03)})
+
+
+def ac_files(folder):
+    for name, corner in [("ac_asel0.txt", 10e3), ("ac_asel1.txt", 30e3), ("ac_asel2.txt", 100e3)]:
+        write_table(folder / name, {"frequency": FREQ,
+                                    "magnitude": 2 / np.sqrt(1 + (FREQ / corner) ** 2)})
+
+
+def wakeup_file(folder, value=None):
+    if value is None:
+        value = np.full(TIME.size, 100e-9)
+        value[:100] = 0.0
+        value[400:421] = 150e-9      # last excursion ends at 42 us
+    write_table(folder / "wakeup.txt", {"time": TIME, "iout": value})
+
+
+def run_post(folder, *arguments):
+    # One BLAS thread each, because numpy otherwise starts one per core on import.
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "seslog.post", *arguments], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=120)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = []
+    for line in result.stdout.splitlines():
+        assert FIGURE.match(line), line
+        name, value = line.split("=")
+        found.append((name.strip(), float(value)))
+    return found
+
+
+def values(found, name):
+    return [value for key, value in found if key == name]
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert not any(FIGURE.match(line) for line in result.stdout.splitlines()), result.stdout
+    assert result.stderr.strip()
+
+
+def edit(path, old, new, count=1):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, count))
+
+
+# -----------------------------------------------------------------------------
+#  Normal runs
+# -----------------------------------------------------------------------------
+
+def test_transfer(tmp_path):
+    transfer_files(tmp_path)
+    result = run_post(tmp_path, "transfer")
+    found = figures(result)
+    conformance = values(found, "conformance_db")
+    assert len(conformance) == 41
+    assert conformance[0] == pytest.approx(0.9, abs=1e-6)
+    assert conformance[20] == pytest.approx(0.3, abs=1e-6)
+    assert conformance[-1] == pytest.approx(-0.3, abs=1e-6)
+    assert values(found, "exponent_error_pct") == pytest.approx([0.0, -6.0, 3.0], abs=1e-4)
+    assert [name for name, _ in found][-3:] == ["exponent_error_pct"] * 3
+    assert "alpha" in result.stderr and "1/2" in result.stderr
+
+
+def test_transfer_numbers_have_four_digits(tmp_path):
+    transfer_files(tmp_path)
+    for line in run_post(tmp_path, "transfer").stdout.splitlines():
+        mantissa = line.split("=")[1].strip().split("e")[0]
+        assert len(re.sub(r"\D", "", mantissa)) >= 4, line
+
+
+def test_transfer_other_names(tmp_path):
+    names = ["dc0.txt", "dc1.txt", "dc2.txt"]
+    for name, exponent in zip(names, [0.25, 0.5, 1.0]):
+        write_table(tmp_path / name, {"i(vin)": IIN, "i(viout)": power_law(IIN, exponent)})
+    found = figures(run_post(None, "transfer", "--dir", str(tmp_path), "--files", *names,
+                             "--iin", "I(VIN)", "--iout", "i(viout)"))
+    assert values(found, "exponent_error_pct") == pytest.approx([0.0, 0.0, 0.0], abs=1e-4)
+    assert max(abs(value) for value in values(found, "conformance_db")) < 1e-6
+
+
+def test_dir_option_overrides_environment(tmp_path):
+    transfer_files(tmp_path)
+    found = figures(run_post(tmp_path / "elsewhere", "transfer", "--dir", str(tmp_path)))
+    assert len(found) == 44
+
+
+def test_ac(tmp_path):
+    ac_files(tmp_path)
+    bandwidth = values(figures(run_post(tmp_path, "ac")), "bandwidth_hz")
+    assert len(bandwidth) == 3
+    for measured, corner in zip(bandwidth, [10e3, 30e3, 100e3]):
+        exact = corner * np.sqrt((1 + (FREQ[0] / corner) ** 2) * 10 ** 0.3 - 1)
+        assert measured == pytest.approx(corner, rel=0.005)
+        assert measured == pytest.approx(exact, rel=5e-4)
+
+
+def test_wakeup(tmp_path):
+    wakeup_file(tmp_path)
+    found = figures(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+    assert found == [("settle_us", pytest.approx(32.0, abs=1e-6))]
+
+
+# -----------------------------------------------------------------------------
+#  Failures
+# -----------------------------------------------------------------------------
+
+def broken_transfer(folder, fault):
+    transfer_files(folder)
+    asel1 = folder / "transfer_asel1.txt"
+    if fault == "missing file":
+        (folder / "transfer_asel2.txt").unlink()
+    elif fault == "empty file":
+        shutil.copy(CASES / "empty.txt", asel1)
+    elif fault == "header only":
+        shutil.copy(CASES / "header_only.txt", asel1)
+    elif fault == "garbled line":
+        edit(asel1, "e-08", "e-O8")
+    elif fault == "short line":
+        lines = asel1.read_text().splitlines()
+        lines[10] = lines[10].split()[0]
+        asel1.write_text("\n".join(lines) + "\n")
+    elif fault == "missing column":
+        edit(asel1, "iout", "iouts")
+    elif fault == "nan":
+        lines = asel1.read_text().splitlines()
+        lines[15] = lines[15].split()[0] + " nan"
+        asel1.write_text("\n".join(lines) + "\n")
+    elif fault == "negative current":
+        lines = asel1.read_text().splitlines()
+        lines[30] = lines[30].split()[0] + " -1.0e-09"
+        asel1.write_text("\n".join(lines) + "\n")
+    elif fault == "too few points in fit range":
+        iin = np.array([10e-9, 20e-9, 100e-9, 500e-9, 1e-6])
+        write_table(folder / "transfer_asel2.txt", {"iin": iin, "iout": power_law(iin, 1.0)})
+    elif fault == "sweep ends low":
+        iin = np.logspace(-8, -6.5, 31)
+        write_table(asel1, {"iin": iin, "iout": power_law(iin, 0.5)})
+    elif fault == "sweep starts high":
+        iin = np.logspace(-7.7, -6, 35)
+        write_table(asel1, {"iin": iin, "iout": power_law(iin, 0.5)})
+    elif fault == "iin decreasing":
+        write_table(asel1, {"iin": IIN[::-1], "iout": power_law(IIN[::-1], 0.5)})
+
+
+@pytest.mark.parametrize("fault", [
+    "missing file", "empty file", "header only", "garbled line", "short line",
+    "missing column", "nan", "negative current", "too few points in fit range",
+    "sweep ends low", "sweep starts high", "iin decreasing",
+])
+def test_transfer_fails(tmp_path, fault):
+    broken_transfer(tmp_path, fault)
+    assert_fails(run_post(tmp_path, "transfer"))
+
+
+def test_no_run_folder(tmp_path):
+    transfer_files(tmp_path)
+    assert_fails(run_post(None, "transfer"))
+    assert_fails(run_post(tmp_path / "nowhere", "transfer"))
+
+
+def test_ac_never_falls(tmp_path):
+    ac_files(tmp_path)
+    write_table(tmp_path / "ac_asel2.txt", {"frequency": FREQ, "magnitude": np.ones(FREQ.size)})
+    assert_fails(run_post(tmp_path, "ac"))
+
+
+def test_ac_frequency_not_increasing(tmp_path):
+    ac_files(tmp_path)
+    write_table(tmp_path / "ac_asel0.txt", {"frequency": FREQ[::-1], "magnitude": np.ones(FREQ.size)})
+    assert_fails(run_post(tmp_path, "ac"))
+
+
+def test_wakeup_not_settled(tmp_path):
+    value = np.full(TIME.size, 100e-9)
+    value[-20::2] = 130e-9
+    wakeup_file(tmp_path, value)
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_start_outside_record(tmp_path):
+    wakeup_file(tmp_path)
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "200e-6"))
+
+
+def test_wakeup_needs_start(tmp_path):
+    wakeup_file(tmp_path)
+    assert_fails(run_post(tmp_path, "wakeup"))
+
+
+def test_unknown_bench(tmp_path):
+    assert_fails(run_post(tmp_path, "noise"))
