@@ -1,4 +1,6 @@
-* ac  small-signal bandwidth at 30 nA input, each alpha
+* ==============================================================================
+* ac.sp  small-signal bandwidth at 30 nA input, each alpha
+* ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice
 .param asel1=0 asel0=1

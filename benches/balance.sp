@@ -1,4 +1,6 @@
-* balance  output at Iin = Ix, alpha 1/2
+* ==============================================================================
+* balance.sp  output at Iin = Ix, alpha 1/2
+* ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice
 .param asel1=0 asel0=1

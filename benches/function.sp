@@ -1,4 +1,6 @@
-* function  whole macro with its logic, each alpha at 10 nA, 100 nA and 1 uA
+* ==============================================================================
+* function.sp  whole macro and logic, each alpha, three inputs
+* ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice
 

@@ -1,4 +1,6 @@
-* loop  antilog loop gain by Tian's method at Iout = 10 nA and 1 uA
+* ==============================================================================
+* loop.sp  antilog loop gain by double injection
+* ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice
 .param iinput=10n

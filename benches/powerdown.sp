@@ -1,4 +1,6 @@
-* powerdown  supply current with EN low
+* ==============================================================================
+* powerdown.sp  supply current with EN low
+* ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice
 .param asel1=0 asel0=1 iinput=0

@@ -1,4 +1,6 @@
-* transfer  DC transfer curve, 10 nA to 1 uA, each alpha
+* ==============================================================================
+* transfer.sp  DC transfer curve, 10 nA to 1 uA, each alpha
+* ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice
 .param asel1=0 asel0=1

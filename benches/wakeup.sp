@@ -1,4 +1,6 @@
-* wakeup  EN rising at 100 nA input, alpha 1/2
+* ==============================================================================
+* wakeup.sp  EN rising at 100 nA input, alpha 1/2
+* ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice
 .param asel1=0 asel0=1

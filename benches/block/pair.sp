@@ -1,4 +1,6 @@
-* pair  source slope k of the log pair against its W/L
+* ==============================================================================
+* pair.sp  source slope of the log pair against W/L
+* ==============================================================================
 .param lch=0.5
 
 * thermal voltage from the run temperature

@@ -1,4 +1,6 @@
-* slice  one OTA slice of the log cell, tanh slope, linear range and offset
+* ==============================================================================
+* slice.sp  one OTA slice, its tanh slope, range and offset
+* ==============================================================================
 .include ../../spice/seslog.spice
 .param common=1.05
 

@@ -56,6 +56,11 @@ R and C). No figure is from an extracted layout or from a model yet.
 | flow_violations | 0 | 0 | stock OpenROAD flow | routed |
 | conformance_tight (stretch) | ±0.5 dB | +0.77 dB, missed | tt | schematic |
 
+Two planted faults stand in signoff/seslog.toml, each a patch in tests/faults/ that the sign-off
+applies to a copy of the project: antilog tails wired to the log cell's enables, which the exponent
+row catches, and a slip in the ASEL decode, which the logic bench catches. Both were caught in the
+run above.
+
 The stretch row is out of reach with the transconductors' tanh residual alone, which is about
 0.5 dB at the ends of the range. The open rows and the parts not built yet are listed in
 signoff/pending, which CI prints. doc/datasheet.rst has the pins, the operating points and the
@@ -63,9 +68,9 @@ figures at every corner, and doc/transfer_tt.png shows the transfer curve at tt.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Yosys, Icarus Verilog, GNU make, Python 3 with numpy,
-scipy, pytest and matplotlib, the SKY130 PDK in $PDK_ROOT, and `signoff`, the sign-off command
-installed on the machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
+The project needs ngspice 45, xschem, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow
+scripts in $FLOW_HOME, GNU make, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 PDK
+in $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
 ## Use
