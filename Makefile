@@ -12,16 +12,23 @@ include mk/xschem.mk
 
 all: netlists
 
+# Python packages of the measurement code, the tests and the plot
+PYTHON_DEPS := build/python-deps.stamp
+$(PYTHON_DEPS): requirements.txt
+	@mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 netlists: ctrl xschem
 
 # main job: transfer curve at typical
-transfer: netlists
+transfer: netlists $(PYTHON_DEPS)
 	python3 scripts/transfer_table.py
 
-test: netlists
+test: netlists $(PYTHON_DEPS)
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: netlists
+signoff: netlists $(PYTHON_DEPS)
 	signoff run signoff/seslog.toml
 
 pending:

@@ -80,8 +80,8 @@ Two commands do all the set-up and work:
     make transfer    # the transfer curve at tt as a table, and doc/transfer_tt.png
     make check       # netlists, unit tests, sign-off run, open items
 
-`make check` is the project's test command and the one CI runs (`.ci/run`, which first installs the
-Python packages of requirements.txt). One bench at one corner runs with
+Both install the Python packages of requirements.txt first. `make check` is the project's test
+command and the one CI runs (`.ci/run`). One bench at one corner runs with
 `signoff sim signoff/seslog.toml BENCH --corner tt`.
 
 ## Layout of the tree
