@@ -7,7 +7,7 @@ E {}
 T {------------------------------------------------------------
 seslog_logcell.sch  Weak-inversion log cell with four OTA slices
 ------------------------------------------------------------} -120 -190 0 0 0.4 0.4 {}
-T {Source followers} 120 -60 0 0 0.3 0.3 {}
+T {Log pair} 120 -60 0 0 0.3 0.3 {}
 T {1 uA at 0.5 nA per square keeps
 the source slope near 1 (the kit
 card's slope doubles above
