@@ -83,7 +83,8 @@ and α = 1/2.
 All figures are from the schematic netlists in ngspice, from the sign-off run
 ``signoff run signoff/seslog.toml`` and, where the row holds one corner only, from
 ``signoff sim signoff/seslog.toml BENCH --corner CORNER`` at the other corners. None is from an
-extracted layout or from a model.
+extracted layout. The Verilog-A model (model/) agrees with these transistors within +0.04, +0.10
+and −0.06 dB at tt, ss_cold and ff_hot, at seven inputs for each α.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +141,7 @@ extracted layout or from a model.
      - ≤ 5.4 at tt
 
 The output error at Iin = Ix under mismatch (30 samples at tt, α = 1/2) has a 3σ spread of
-−1.27 to +1.20 dB about the mean, against ±2 dB. The stretch row, conformance within ±0.5 dB at
+−1.52 to +1.26 dB about the mean, against ±2 dB. The stretch row, conformance within ±0.5 dB at
 tt, is missed with +0.77 dB, mostly the tanh residual of the transconductors.
 
 5. Area

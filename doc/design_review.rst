@@ -89,7 +89,7 @@ The findings are listed in the order they were raised.
      - medium
      - Mismatch budget redone with the kit's constants; slices average, loads run in moderate
        inversion.
-     - row balance_mismatch, 30 samples (3 sigma 1.27 dB)
+     - row balance_mismatch, 30 samples (3 sigma 1.52 dB)
    * - R11
      - The conformance budget used too large an OTA slope factor m and left out the slope tilt and
        the 10 GOhm shunt; the worst case came to 1.07 to 1.21 dB.
