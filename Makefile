@@ -8,7 +8,7 @@ export PDK_ROOT
 include mk/ctrl.mk
 include mk/xschem.mk
 
-.PHONY: all netlists transfer test signoff pending check clean
+.PHONY: all netlists model transfer test signoff pending check clean
 
 all: netlists
 
@@ -19,7 +19,13 @@ $(PYTHON_DEPS): requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-netlists: ctrl xschem
+netlists: ctrl xschem model
+
+# Verilog-A model, compiled once here so parallel corners share one file
+model: build/model/seslog_model.osdi
+build/model/seslog_model.osdi: model/seslog_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # main job: transfer curve at typical
 transfer: netlists $(PYTHON_DEPS)

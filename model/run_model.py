@@ -65,10 +65,16 @@ def compile_model(source=SOURCE, target=OSDI):
     if compiler is None:
         raise BenchError("openvaf is not on PATH")
     target.parent.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run([compiler, str(source), "-o", str(target)], capture_output=True, text=True,
+
+    # Corners run in parallel, so each compiles to its own file and renames it into place;
+    # a reader then never sees a half-written model.
+    partial = target.with_name(f"{target.name}.{os.getpid()}")
+    result = subprocess.run([compiler, str(source), "-o", str(partial)], capture_output=True, text=True,
                             timeout=TIMEOUT)
-    if result.returncode != 0 or not target.is_file():
+    if result.returncode != 0 or not partial.is_file():
+        partial.unlink(missing_ok=True)
         raise BenchError(f"openvaf failed on {source}:\n{result.stdout}{result.stderr}")
+    os.replace(partial, target)
     return target
 
 

@@ -68,7 +68,8 @@ were caught in the run above.
 The stretch row is out of reach with the transconductors' tanh residual alone, which is about
 0.5 dB at the ends of the range. The parts not built yet are listed in signoff/pending, which
 CI prints. doc/datasheet.rst has the pins, the operating points and the
-figures at every corner, and doc/transfer_tt.png shows the transfer curve at tt.
+figures at every corner, and doc/transfer_tt.png, written by `make transfer`, shows the transfer
+curve at tt from the schematic.
 
 ## Tools
 
