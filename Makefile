@@ -21,11 +21,11 @@ $(PYTHON_DEPS): requirements.txt
 
 netlists: ctrl xschem model
 
-# Verilog-A model, compiled once here so parallel corners share one file
+# Verilog-A model, compiled once here so parallel corners share one file; the
+# model bench compiles through the same function when it finds none
 model: build/model/seslog_model.osdi
-build/model/seslog_model.osdi: model/seslog_model.va
-	@mkdir -p build/model
-	openvaf $< -o $@
+build/model/seslog_model.osdi: model/seslog_model.va model/run_model.py
+	python3 model/run_model.py --compile
 
 # main job: transfer curve at typical
 transfer: netlists $(PYTHON_DEPS)

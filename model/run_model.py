@@ -200,7 +200,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["--compile"]:
+            compile_model()
+        else:
+            main()
     except (BenchError, fit.FitError, ValueError, OSError, subprocess.SubprocessError) as error:
         print(f"run_model: {error}", file=sys.stderr)
         sys.exit(1)
