@@ -313,7 +313,7 @@ C {devices/iopin.sym} -100 640 0 1 {name=p8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 80 0 1 {name=ML1A
 W=10
 L=20
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -341,7 +341,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 360 0 1 {name=MI1A
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -355,7 +355,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 500 0 1 {name=MD1A
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -369,7 +369,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 80 0 0 {name=ML1B
 W=10
 L=20
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -397,7 +397,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 360 0 0 {name=MI1B
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -411,7 +411,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 500 0 0 {name=MD1B
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -442,7 +442,7 @@ C {devices/iopin.sym} 1040 640 0 1 {name=p25 lab=T1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 80 0 1 {name=ML2A
 W=10
 L=20
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -470,7 +470,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 360 0 1 {name=MI2A
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -484,7 +484,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 500 0 1 {name=MD2A
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -498,7 +498,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 80 0 0 {name=ML2B
 W=10
 L=20
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -526,7 +526,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 360 0 0 {name=MI2B
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -540,7 +540,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 500 0 0 {name=MD2B
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -571,7 +571,7 @@ C {devices/iopin.sym} 1740 640 0 1 {name=p42 lab=T2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2320 80 0 1 {name=ML3A
 W=10
 L=20
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -599,7 +599,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2320 360 0 1 {name=MI3A
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -613,7 +613,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2320 500 0 1 {name=MD3A
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -627,7 +627,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 80 0 0 {name=ML3B
 W=10
 L=20
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -655,7 +655,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 360 0 0 {name=MI3B
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -669,7 +669,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 500 0 0 {name=MD3B
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -700,7 +700,7 @@ C {devices/iopin.sym} 2440 640 0 1 {name=p59 lab=T3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3020 80 0 1 {name=ML4A
 W=10
 L=20
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -728,7 +728,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3020 360 0 1 {name=MI4A
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -742,7 +742,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3020 500 0 1 {name=MD4A
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -756,7 +756,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 80 0 0 {name=ML4B
 W=10
 L=20
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -784,7 +784,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3260 360 0 0 {name=MI4B
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -798,7 +798,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3260 500 0 0 {name=MD4B
 W=20
 L=5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,39 +1,39 @@
-* Hand-written reference netlist of the first cut of the four analog leaf cells
+* Hand-written reference netlist of the four analog leaf cells
 .subckt seslog_logcell VDD VSS VG SA SB OUT T1 T2 T3 T4
 XMA VSS VG SA VDD sky130_fd_pr__pfet_01v8 W=1000 L=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 nrd=0.00029 nrs=0.00029 sa=0 sb=0 sd=0 mult=1 m=1
 XMB VSS VG SB VDD sky130_fd_pr__pfet_01v8 W=1000 L=0.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055 nrd=0.00029 nrs=0.00029 sa=0 sb=0 sd=0 mult=1 m=1
 XMK1A OUT SA SC1A VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
 XMK1B MR1 SB SC1B VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
-XMI1A SC1A SA SS1A VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMI1B SC1B SB SS1B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMD1A SS1A SS1A T1 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMD1B SS1B SS1B T1 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XML1B MR1 MR1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
-XML1A OUT MR1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
+XMI1A SC1A SA SS1A VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMI1B SC1B SB SS1B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMD1A SS1A SS1A T1 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMD1B SS1B SS1B T1 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XML1B MR1 MR1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
+XML1A OUT MR1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
 XMK2A OUT SA SC2A VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
 XMK2B MR2 SB SC2B VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
-XMI2A SC2A SA SS2A VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMI2B SC2B SB SS2B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMD2A SS2A SS2A T2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMD2B SS2B SS2B T2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XML2B MR2 MR2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
-XML2A OUT MR2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
+XMI2A SC2A SA SS2A VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMI2B SC2B SB SS2B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMD2A SS2A SS2A T2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMD2B SS2B SS2B T2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XML2B MR2 MR2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
+XML2A OUT MR2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
 XMK3A OUT SA SC3A VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
 XMK3B MR3 SB SC3B VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
-XMI3A SC3A SA SS3A VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMI3B SC3B SB SS3B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMD3A SS3A SS3A T3 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMD3B SS3B SS3B T3 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XML3B MR3 MR3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
-XML3A OUT MR3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
+XMI3A SC3A SA SS3A VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMI3B SC3B SB SS3B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMD3A SS3A SS3A T3 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMD3B SS3B SS3B T3 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XML3B MR3 MR3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
+XML3A OUT MR3 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
 XMK4A OUT SA SC4A VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
 XMK4B MR4 SB SC4B VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 mult=1 m=1
-XMI4A SC4A SA SS4A VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMI4B SC4B SB SS4B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMD4A SS4A SS4A T4 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XMD4B SS4B SS4B T4 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XML4B MR4 MR4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
-XML4A OUT MR4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
+XMI4A SC4A SA SS4A VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMI4B SC4B SB SS4B VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMD4A SS4A SS4A T4 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMD4B SS4B SS4B T4 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XML4B MR4 MR4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
+XML4A OUT MR4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
 CSA SA VSS 20f
 CSB SB VSS 20f
 COUT OUT VSS 20f
