@@ -5,6 +5,12 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+# Python environment of the build; the sign-off's post scripts find it first on PATH
+VENV   := build/venv
+PYTHON := $(VENV)/bin/python3
+PYTHON_DEPS := $(VENV)/requirements.stamp
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 include mk/ctrl.mk
 include mk/xschem.mk
 
@@ -12,11 +18,11 @@ include mk/xschem.mk
 
 all: netlists
 
-# Python packages of the measurement code, the tests and the plot
-PYTHON_DEPS := build/python-deps.stamp
+# Python packages of the measurement code, the model fit, the tests and the plot
 $(PYTHON_DEPS): requirements.txt
 	@mkdir -p build
-	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
 netlists: ctrl xschem model
@@ -24,15 +30,15 @@ netlists: ctrl xschem model
 # Verilog-A model, compiled once here so parallel corners share one file; the
 # model bench compiles through the same function when it finds none
 model: build/model/seslog_model.osdi
-build/model/seslog_model.osdi: model/seslog_model.va model/run_model.py
-	python3 model/run_model.py --compile
+build/model/seslog_model.osdi: model/seslog_model.va model/run_model.py $(PYTHON_DEPS)
+	$(PYTHON) model/run_model.py --compile
 
 # main job: transfer curve at typical
 transfer: netlists $(PYTHON_DEPS)
-	python3 scripts/transfer_table.py
+	$(PYTHON) scripts/transfer_table.py
 
 test: netlists $(PYTHON_DEPS)
-	python3 -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: netlists $(PYTHON_DEPS)
 	signoff run signoff/seslog.toml

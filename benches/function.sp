@@ -4,11 +4,6 @@
 .include ../spice/seslog.spice
 .include fixture.spice
 
-* supply and reference
-vdd     vdd   0  {vdd}
-vsup    vsup  0  {vdd}
-xiref   vsup  iref  bench_iref
-
 * input steps 10 nA, 100 nA, 1 uA at each alpha, 1 us ramps
 iin     iin   0  pwl(0 1e-08
 + 305.000u 1e-08 306.000u 1e-07
@@ -19,9 +14,8 @@ iin     iin   0  pwl(0 1e-08
 + 1055.000u 1e-06 1056.000u 1e-08
 + 1205.000u 1e-08 1206.000u 1e-07
 + 1355.000u 1e-07 1356.000u 1e-06)
-xnorton iin   bench_norton
 
-* control pins through 1 kOhm
+* control pins
 vasel1  a1s 0  pwl(0 0
 + 305.000u 0 305.001u 0
 + 455.000u 0 455.001u 0
@@ -41,13 +35,8 @@ vasel0  a0s 0  pwl(0 0
 + 1205.000u 0 1205.001u 0
 + 1355.000u 0 1355.001u 0)
 ven     ens 0  pwl(0 0 5u 0 5.001u {vdd})
-ra1     a1s a1 1k
-ra0     a0s a0 1k
-ren     ens en 1k
 
 xdut    vdd 0 iin iref iout en a1 a0 seslog
-vsense  iout iol 0
-xload   iol bench_load
 
 .control
 set num_threads=1

@@ -3,29 +3,18 @@
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice
-.param asel1=0 asel0=1
+.param code=1
 
-* supply and reference
-vdd     vdd   0  {vdd}
-vsup    vsup  0  {vdd}
-xiref   vsup  iref  bench_iref
-
-* input, 41 points a decade apart over two decades
+* input, 20 points a decade over two decades
 vsweep  sweep 0  -7
 bin     iin   0  I=pow(10, v(sweep))
-xnorton iin   bench_norton
 
-* control pins through 1 kOhm
-vasel1  a1s 0  {asel1*vdd}
-vasel0  a0s 0  {asel0*vdd}
-ven     ens 0  {vdd}
-ra1     a1s a1 1k
-ra0     a0s a0 1k
-ren     ens en 1k
+* control pins
+vasel1  a1s   0  {asel1_of(code)*vdd}
+vasel0  a0s   0  {asel0_of(code)*vdd}
+ven     ens   0  {vdd}
 
 xdut    vdd 0 iin iref iout en a1 a0 seslog
-vsense  iout iol 0
-xload   iol bench_load
 
 .control
 set num_threads=1
@@ -34,23 +23,12 @@ set wr_vecnames
 
 * ASEL codes 00, 01, 10 give alpha 1/4, 1/2, 1
 foreach code 0 1 2
-  if $code = 0
-    alterparam asel1=0
-    alterparam asel0=0
-  end
-  if $code = 1
-    alterparam asel1=0
-    alterparam asel0=1
-  end
-  if $code = 2
-    alterparam asel1=1
-    alterparam asel0=0
-  end
+  alterparam code=$code
   reset
   dc vsweep -8 -6 0.05
   let iin = exp(2.302585093*v(sweep))
   let iout = i(vsense)
-  let tail_v = v(xdut.tl1)
+  let tail_v = v(xdut.xcore.tl1)
   let vc_v = v(xdut.vc)
   wrdata transfer_asel{$code}.txt iin iout tail_v vc_v
   let tail_min = vecmin(tail_v)

@@ -1,37 +1,34 @@
 * ==============================================================================
-* wakeup.sp  EN rising at 100 nA input, alpha 1/2
+* wakeup.sp  EN rising at 10 nA, 100 nA and 1 uA, each alpha
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice
-.param asel1=0 asel0=1
+.param code=1 iinput=100n
 
-* supply and reference
-vdd     vdd   0  {vdd}
-vsup    vsup  0  {vdd}
-xiref   vsup  iref  bench_iref
+* input
+iin     iin   0  {iinput}
 
-* input at 100 nA
-iin     iin   0  100n
-xnorton iin   bench_norton
-
-* control pins through 1 kOhm
-vasel1  a1s 0  {asel1*vdd}
-vasel0  a0s 0  {asel0*vdd}
-ven     ens 0  pwl(0 0 10u 0 10.001u {vdd})
-ra1     a1s a1 1k
-ra0     a0s a0 1k
-ren     ens en 1k
+* control pins, EN rising at 10 us
+vasel1  a1s   0  {asel1_of(code)*vdd}
+vasel0  a0s   0  {asel0_of(code)*vdd}
+ven     ens   0  pwl(0 0 10u 0 10.001u {vdd})
 
 xdut    vdd 0 iin iref iout en a1 a0 seslog
-vsense  iout iol 0
-xload   iol bench_load
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 400u
-let iout = i(vsense)
-wrdata wakeup.txt iout
+
+foreach code 0 1 2
+  alterparam code=$code
+  foreach level 10n 100n 1u
+    alterparam iinput=$level
+    reset
+    tran 0.2u 400u
+    let iout = i(vsense)
+    wrdata wakeup_asel{$code}_{$level}.txt iout
+  end
+end
 .endc
 .end

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CTRL_OUT       ?= build/ctrl
+PYTHON         ?= python3
 CTRL_RTL       := rtl/seslog_ctrl.sv
 CTRL_SYNTH     := scripts/ctrl/synth.tcl
 CTRL_GENERATOR := scripts/ctrl/spice_view.py
@@ -20,5 +21,5 @@ $(CTRL_OUT)/seslog_ctrl.v $(CTRL_OUT)/seslog_ctrl.json &: $(CTRL_RTL) $(CTRL_SYN
 	TMPDIR=/tmp CTRL_OUT=$(CTRL_OUT) yosys -q -l $(CTRL_OUT)/synth.log -c $(CTRL_SYNTH)
 
 # SPICE view
-$(CTRL_OUT)/seslog_ctrl.spice: $(CTRL_OUT)/seslog_ctrl.json $(CTRL_GENERATOR) $(CTRL_KIT_SPICE)
-	python3 $(CTRL_GENERATOR) --json $< --kit-spice $(CTRL_KIT_SPICE) --output $@
+$(CTRL_OUT)/seslog_ctrl.spice: $(CTRL_OUT)/seslog_ctrl.json $(CTRL_GENERATOR) $(CTRL_KIT_SPICE) $(PYTHON_DEPS)
+	$(PYTHON) $(CTRL_GENERATOR) --json $< --kit-spice $(CTRL_KIT_SPICE) --output $@

@@ -20,6 +20,7 @@ END_TOLERANCE  = 1e-9       # relative, on the fit range ends
 FIT_POINTS     = 3
 DROP_DB        = 3.0
 FINAL_WINDOW   = 0.02       # share of the record used for the final value
+OFF_FRACTION   = 0.01       # highest output before the wake-up, share of the ideal
 
 
 # -----------------------------------------------------------------------------
@@ -296,3 +297,55 @@ def settle_time(time, value, t_start, tolerance_db=1.0, final=None):
     if late.size == 0:
         return 0.0
     return float(time[late[-1]] - t_start)
+
+
+def final_value(time, value):
+    """Mean over the last FINAL_WINDOW of the record."""
+    time, value = _pair("time", time, "value", value, minimum=2)
+    _increasing("time", time)
+    tail = time >= time[-1] - FINAL_WINDOW * (time[-1] - time[0])
+    return float(value[tail].mean())
+
+
+def overshoot_db(time, value, t_start):
+    """Highest sample from t_start on over the final value, in dB."""
+    time, value = _pair("time", time, "value", value, minimum=2)
+    _increasing("time", time)
+    t_start = _scalar("t_start", t_start)
+    if not time[0] <= t_start <= time[-1]:
+        raise ValueError(f"t_start {t_start:g} s lies outside the record "
+                         f"({time[0]:g} s to {time[-1]:g} s)")
+    final = final_value(time, value)
+    if final <= 0:
+        raise ValueError(f"final value {final:g} is not positive")
+    return float(20 * np.log10(value[time >= t_start].max() / final))
+
+
+def check_wakeup(time, value, t_start, expected, tolerance_db=1.0, off_fraction=OFF_FRACTION):
+    """Raise unless the record starts off and ends within tolerance of expected.
+
+    A wake-up that never happens, or one that settles on a wrong value, would
+    otherwise pass a settle time taken against the record's own end.
+    """
+    time, value = _pair("time", time, "value", value, minimum=2)
+    _increasing("time", time)
+    t_start = _scalar("t_start", t_start)
+    expected = _scalar("expected", expected, positive=True)
+    tolerance_db = _scalar("tolerance_db", tolerance_db, positive=True)
+    off_fraction = _scalar("off_fraction", off_fraction, positive=True)
+
+    # a sample that falls on t_start by rounding is taken as after it
+    before = time < t_start - 1e-9 * (time[-1] - time[0])
+    if not before.any():
+        raise ValueError(f"no sample before the wake-up at {t_start:g} s")
+    highest = float(np.abs(value[before]).max())
+    if highest > off_fraction * expected:
+        raise ValueError(f"output {highest:g} before the wake-up is above the power-down "
+                         f"level ({off_fraction:g} of {expected:g})")
+
+    final = final_value(time, value)
+    if final <= 0:
+        raise ValueError(f"final value {final:g} is not positive")
+    error = 20 * math.log10(final / expected)
+    if abs(error) > tolerance_db:
+        raise ValueError(f"final value {final:g} is {error:+.2f} dB from the ideal {expected:g}")

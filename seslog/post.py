@@ -22,7 +22,9 @@ ALPHA_LABELS    = ("1/4", "1/2", "1")
 CONFORMANCE_SEL = 1                  # index of the alpha 1/2 file
 TRANSFER_FILES  = ("transfer_asel0.txt", "transfer_asel1.txt", "transfer_asel2.txt")
 AC_FILES        = ("ac_asel0.txt", "ac_asel1.txt", "ac_asel2.txt")
-WAKEUP_FILE     = "wakeup.txt"
+WAKEUP_FILE     = "wakeup_asel{code}_{level}.txt"
+WAKEUP_LEVELS   = ("10n", "100n", "1u")
+SETTLE_LEVEL    = "100n"             # the wake-up time is held at this input
 SPAN_LOW        = 10e-9              # A, transfer sweep must reach down to this
 SPAN_HIGH       = 1e-6               # A, and up to this
 SPAN_TOLERANCE  = 1e-6               # relative
@@ -103,13 +105,36 @@ def ac(arguments, folder):
     return figures
 
 
+def _current(label):
+    text = label.strip().lower()
+    for suffix, scale in (("n", 1e-9), ("u", 1e-6)):
+        if text.endswith(suffix):
+            try:
+                return float(text[:-1]) * scale
+            except ValueError:
+                break
+    raise ValueError(f"input level {label!r} is not a number in n or u")
+
+
 def wakeup(arguments, folder):
-    path = folder / arguments.file
-    table = measure.read_table(path, [arguments.time, arguments.iout])
-    with _Source(path):
-        settle = measure.settle_time(table[arguments.time], table[arguments.iout],
-                                     arguments.t_start, SETTLE_DB)
-    return [("settle_us", settle * 1e6)]
+    if arguments.settle_level not in arguments.levels:
+        raise ValueError(f"settle level {arguments.settle_level} is not among {arguments.levels}")
+    settles = []
+    overshoots = []
+    for code, alpha in enumerate(ALPHAS):
+        for level in arguments.levels:
+            path = folder / arguments.file.format(code=code, level=level)
+            table = measure.read_table(path, [arguments.time, arguments.iout])
+            time, iout = table[arguments.time], table[arguments.iout]
+            expected = float(measure.ideal_output([_current(level)], alpha)[0])
+            with _Source(path):
+                measure.check_wakeup(time, iout, arguments.t_start, expected, SETTLE_DB)
+                overshoots.append(measure.overshoot_db(time, iout, arguments.t_start))
+                if level == arguments.settle_level:
+                    settle = measure.settle_time(time, iout, arguments.t_start, SETTLE_DB)
+                    settles.append(settle * 1e6)
+    return ([("settle_us", value) for value in settles]
+            + [("overshoot_db", value) for value in overshoots])
 
 
 # -----------------------------------------------------------------------------
@@ -145,7 +170,12 @@ def _parser():
     bench = benches.add_parser("wakeup", parents=[common], help="settling after wake-up")
     bench.add_argument("--t-start", type=float, required=True, metavar="SECONDS",
                        help="time of the wake-up event")
-    bench.add_argument("--file", default=WAKEUP_FILE, help="data file")
+    bench.add_argument("--file", default=WAKEUP_FILE,
+                       help="data file pattern with {code} and {level}")
+    bench.add_argument("--levels", nargs="+", default=list(WAKEUP_LEVELS),
+                       help="input levels of the records, as 10n or 1u")
+    bench.add_argument("--settle-level", default=SETTLE_LEVEL,
+                       help="input level at which the wake-up time is taken")
     bench.add_argument("--time", default="time", help="time column")
     bench.add_argument("--iout", default="iout", help="output current column")
     bench.set_defaults(run=wakeup)

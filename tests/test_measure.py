@@ -310,9 +310,13 @@ def test_settle_exponential():
 
 
 def test_settle_at_once():
+    # settle_time alone reads a record that never woke as settled at once, so
+    # the wake-up check must reject it
     value = np.full(TIME.size, 100e-9)
     assert measure.settle_time(TIME, value, 50e-6) == 0.0
     assert measure.settle_time(TIME, value, 50e-6, final=105e-9) == 0.0
+    with pytest.raises(ValueError, match="before the wake-up"):
+        measure.check_wakeup(TIME, value, 50e-6, 100e-9)
 
 
 def test_settle_ignores_samples_before_start():
@@ -350,6 +354,67 @@ def test_settle_not_settled_at_end():
 def test_settle_bad_input(time, value, start, final):
     with pytest.raises(ValueError):
         measure.settle_time(time, value, start, final=final)
+
+
+# -----------------------------------------------------------------------------
+#  check_wakeup and overshoot_db
+# -----------------------------------------------------------------------------
+
+def test_wakeup_check_passes_good_record():
+    value = wake_step()
+    value[400:421] = 150e-9
+    measure.check_wakeup(TIME, value, 10e-6, 100e-9)
+    measure.check_wakeup(TIME, value * 1.12, 10e-6, 100e-9)      # +0.98 dB
+
+
+def test_wakeup_check_dead_output():
+    with pytest.raises(ValueError, match="not positive"):
+        measure.check_wakeup(TIME, np.zeros(TIME.size), 10e-6, 100e-9)
+    leak = np.full(TIME.size, 3e-12)
+    with pytest.raises(ValueError, match="from the ideal"):
+        measure.check_wakeup(TIME, leak, 10e-6, 100e-9)
+
+
+def test_wakeup_check_wrong_value():
+    # 1.13 is +1.06 dB, 0.88 is -1.11 dB: both outside 1 dB
+    for scale in (1.13, 0.88, 2.0, 0.5):
+        with pytest.raises(ValueError, match="from the ideal"):
+            measure.check_wakeup(TIME, wake_step() * scale, 10e-6, 100e-9)
+
+
+def test_wakeup_check_not_from_powerdown():
+    value = wake_step()
+    value[50] = 2e-9                 # 2 % of the ideal before EN
+    with pytest.raises(ValueError, match="before the wake-up"):
+        measure.check_wakeup(TIME, value, 10e-6, 100e-9)
+    measure.check_wakeup(TIME, value, 10e-6, 100e-9, off_fraction=0.05)
+    with pytest.raises(ValueError, match="no sample before"):
+        measure.check_wakeup(TIME, wake_step(), 0.0, 100e-9)
+
+
+def test_overshoot_known_peak():
+    value = wake_step()
+    value[400:421] = 150e-9
+    assert measure.overshoot_db(TIME, value, 10e-6) == pytest.approx(20 * math.log10(1.5), rel=1e-12)
+    value[200] = 1.4e-6              # 14 times the final value, +22.9 dB
+    assert measure.overshoot_db(TIME, value, 10e-6) == pytest.approx(20 * math.log10(14), rel=1e-12)
+    assert measure.overshoot_db(TIME, value, 30e-6) == pytest.approx(20 * math.log10(1.5), rel=1e-12)
+
+
+def test_overshoot_monotonic_rise_is_zero_or_less():
+    step = 0.01e-6
+    time = np.arange(20001) * step
+    value = np.where(time < 10e-6, 0.0, 100e-9 * (1 - np.exp(-(time - 10e-6) / 5e-6)))
+    assert -0.01 < measure.overshoot_db(time, value, 10e-6) <= 0.0
+
+
+def test_overshoot_bad_input():
+    with pytest.raises(ValueError):
+        measure.overshoot_db(TIME, np.zeros(TIME.size), 10e-6)
+    with pytest.raises(ValueError):
+        measure.overshoot_db(TIME, wake_step(), 200e-6)
+    with pytest.raises(ValueError):
+        measure.overshoot_db(TIME[::-1], wake_step(), 10e-6)
 
 
 def test_settle_bad_tolerance():

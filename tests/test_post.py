@@ -49,12 +49,26 @@ def ac_files(folder):
                                     "magnitude": 2 / np.sqrt(1 + (FREQ / corner) ** 2)})
 
 
-def wakeup_file(folder, value=None):
-    if value is None:
-        value = np.full(TIME.size, 100e-9)
-        value[:100] = 0.0
-        value[400:421] = 150e-9      # last excursion ends at 42 us
-    write_table(folder / "wakeup.txt", {"time": TIME, "iout": value})
+WAKEUP_LEVELS = {"10n": 10e-9, "100n": 100e-9, "1u": 1e-6}
+
+
+def wakeup_record(level, alpha):
+    ideal = 100e-9 * (WAKEUP_LEVELS[level] / 100e-9) ** alpha
+    value = np.full(TIME.size, ideal)
+    value[:100] = 0.0                # off until 10 us
+    if level == "100n":
+        value[400:421] = 1.5 * ideal  # last excursion ends at 42 us, +3.52 dB
+    return value
+
+
+def wakeup_file(folder, value=None, code=1, level="100n"):
+    """Nine wake-up records on the ideal law; value replaces one of them."""
+    for index, alpha in enumerate((0.25, 0.5, 1.0)):
+        for name in WAKEUP_LEVELS:
+            record = wakeup_record(name, alpha)
+            if value is not None and (index, name) == (code, level):
+                record = value
+            write_table(folder / f"wakeup_asel{index}_{name}.txt", {"time": TIME, "iout": record})
 
 
 def run_post(folder, *arguments):
@@ -147,7 +161,10 @@ def test_ac(tmp_path):
 def test_wakeup(tmp_path):
     wakeup_file(tmp_path)
     found = figures(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
-    assert found == [("settle_us", pytest.approx(32.0, abs=1e-6))]
+    assert values(found, "settle_us") == [pytest.approx(32.0, abs=1e-6)] * 3
+    pulse = 20 * np.log10(1.5)
+    expected = [0.0, pulse, 0.0] * 3
+    assert values(found, "overshoot_db") == [pytest.approx(value, abs=1e-5) for value in expected]
 
 
 # -----------------------------------------------------------------------------
@@ -225,6 +242,40 @@ def test_wakeup_not_settled(tmp_path):
     value[-20::2] = 130e-9
     wakeup_file(tmp_path, value)
     assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_dead_output(tmp_path):
+    wakeup_file(tmp_path, np.zeros(TIME.size))
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_held_in_powerdown(tmp_path):
+    wakeup_file(tmp_path, np.full(TIME.size, 2e-12))
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_stuck_at_wrong_value(tmp_path):
+    # settles cleanly, but 2.3 dB above Iw*(Iin/Ix)^alpha
+    value = wakeup_record("1u", 1.0) * 1.3
+    wakeup_file(tmp_path, value, code=2, level="1u")
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_not_from_powerdown(tmp_path):
+    value = np.full(TIME.size, 100e-9 * 0.1 ** 0.25)
+    wakeup_file(tmp_path, value, code=0, level="10n")
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_missing_record(tmp_path):
+    wakeup_file(tmp_path)
+    (tmp_path / "wakeup_asel2_10n.txt").unlink()
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_settle_level_not_recorded(tmp_path):
+    wakeup_file(tmp_path)
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6", "--settle-level", "30n"))
 
 
 def test_wakeup_start_outside_record(tmp_path):

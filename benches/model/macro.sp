@@ -3,29 +3,18 @@
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/seslog.spice
 .include $ROOT/benches/fixture.spice
-.param asel1=0 asel0=1
-
-* supply and reference
-vdd     vdd   0  {vdd}
-vsup    vsup  0  {vdd}
-xiref   vsup  iref  bench_iref
+.param code=1
 
 * input, three points a decade
 vsweep  sweep 0  -7
 bin     iin   0  I=pow(10, v(sweep))
-xnorton iin   bench_norton
 
-* control pins through 1 kOhm
-vasel1  a1s   0  {asel1*vdd}
-vasel0  a0s   0  {asel0*vdd}
+* control pins
+vasel1  a1s   0  {asel1_of(code)*vdd}
+vasel0  a0s   0  {asel0_of(code)*vdd}
 ven     ens   0  {vdd}
-ra1     a1s   a1 1k
-ra0     a0s   a0 1k
-ren     ens   en 1k
 
 xdut    vdd 0 iin iref iout en a1 a0 seslog
-vsense  iout  iol 0
-xload   iol   bench_load
 
 .control
 set num_threads=1
@@ -34,18 +23,7 @@ set wr_vecnames
 
 * ASEL codes 00, 01, 10 give alpha 1/4, 1/2, 1
 foreach code 0 1 2
-  if $code = 0
-    alterparam asel1=0
-    alterparam asel0=0
-  end
-  if $code = 1
-    alterparam asel1=0
-    alterparam asel0=1
-  end
-  if $code = 2
-    alterparam asel1=1
-    alterparam asel0=0
-  end
+  alterparam code=$code
   reset
   dc vsweep -8 -6 0.333333333333
   let input = exp(2.302585093*v(sweep))

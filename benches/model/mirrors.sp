@@ -1,7 +1,7 @@
 * mirrors  bias currents, input mirror and output stage of the macro
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sources.spice
 
 vdd     vdd   0  {vdd}
 vsup    vsup  0  {vdd}

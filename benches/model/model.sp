@@ -4,7 +4,7 @@ pre_osdi $OSDI
 .endc
 .include $SIGNOFF_HEADER
 .include $MODEL_CARD
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sources.spice
 .param asel1=0 asel0=1
 
 * supply and reference

@@ -1,7 +1,7 @@
 * pair  source voltage of the log cell's pair against its current
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sources.spice
 
 * thermal voltage from the run temperature
 but     ut    0  V={8.617333e-5*(temper+273.15)}

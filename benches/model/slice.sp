@@ -1,7 +1,7 @@
 * slice  OTA slices of the log cell against input and output voltage, one, two and four on
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sources.spice
 .param u1=1 u2=1
 
 but     ut    0  V={8.617333e-5*(temper+273.15)}
