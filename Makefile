@@ -14,7 +14,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 include mk/ctrl.mk
 include mk/xschem.mk
 
-.PHONY: all netlists model transfer test signoff pending check clean
+.PHONY: all netlists model transfer crossings test signoff pending check clean
 
 all: netlists
 
@@ -36,6 +36,10 @@ build/model/seslog_model.osdi: model/seslog_model.va model/run_model.py $(PYTHON
 # main job: transfer curve at typical
 transfer: netlists $(PYTHON_DEPS)
 	$(PYTHON) scripts/transfer_table.py
+
+# shortest benches at the corner crossings, outside CI; writes doc/crossings_table.rst
+crossings: netlists $(PYTHON_DEPS)
+	$(PYTHON) scripts/crossings.py
 
 test: netlists $(PYTHON_DEPS)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
