@@ -33,6 +33,13 @@ foreach code 0 1 2
   wrdata transfer_asel{$code}.txt iin iout tail_v vc_v
   let tail_min = vecmin(tail_v)
   echo "tail_node_min_v = $&tail_min"
+
+  * VC window: under VDD at the lowest output, over the log OTA's floor at the
+  * highest; the floor is the self-cascode node plus 0.1 V of saturation
+  let top_margin = vecmin(v(vdd) - vc_v)
+  let floor_margin = vecmin(vc_v - v(xdut.xcore.xlog.sc1a)) - 0.1
+  echo "vc_top_margin_v = $&top_margin"
+  echo "vc_floor_margin_v = $&floor_margin"
 end
 .endc
 .end

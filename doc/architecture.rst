@@ -1,0 +1,220 @@
+==================================================
+Seslog architecture: output stage and start-up
+==================================================
+
+The first landing met every row on the schematic at the three sign-off corners, but its VC window
+closed at the kit's sf and fs cards, its output devices ran at their saturation edge at 1 uA, and
+every wake-up threw a burst of 6 to 32 dB. This document holds the changed parts of the plan. The
+signal path (log pair, four OTA slices in each cell, α as a count ratio of slices) is unchanged.
+Figures marked "scratch" come from ``signoff sim`` runs on edited copies of the schematic netlists,
+which are not in the tree.
+
+1. Output stage
+===============
+
+1.1 Level shift
+---------------
+
+Mc and Mout are pfet_01v8 devices whose gates are driven from VC through an nfet_01v8_lvt source
+follower Mf, biased by four 50 nA units of the bias tree. Mf sits in an isolated p-well tied to its
+source (deep n-well), so its Vgs carries no body effect. Then
+
+    VDD − VC = Vsg(Mc, Iout) − Vgs(Mf, 200 nA)
+
+The top of the window (VDD − VC ≥ 0.2 V at Iout = 10 nA) is set by Vsg(Mc) − Vgs(Mf), and the bottom
+(VC − V(sc) ≥ 0.2 V at 1 uA, where sc is the log OTA's self-cascode node XMK1A source and the floor is
+taken as V(sc) plus 0.1 V, the cascode's saturation voltage in weak inversion) by
+VDD − Vsg(Mc, 1 uA) + Vgs(Mf) − V(sc). The first landing drove Mc and Mout directly from VC with
+pfet_01v8_lvt devices. Their Vsg moves by 0.42 V between sf at 0 C and fs at 70 C at 10 nA, while
+V(sc) stands on the log pair's pfet_01v8 and on VG, so it moves the other way. No size of a directly
+driven device closes the window: the two bars need 0.56 V of spread at sf_cold, which allows 0.44 V.
+
+pfet_01v8 moves by 0.23 V over the same cards, and the follower's Vgs stays within 0.03 V of
+itself at sf and fs. The device table gives the candidate sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - Size
+     - Reason
+   * - XMC, XMOUT
+     - pfet_01v8
+     - W = 50, L = 1, nf = 5
+     - W/L = 50 keeps 1 uA in weak inversion, so the current span costs 0.22 V of VC
+   * - XMF
+     - nfet_01v8_lvt, body at source
+     - W = 20, L = 1, nf = 2
+     - Vgs of 0.36 V at 200 nA centres VC between the top and bottom bars at sf and fs
+   * - XMFT1..4
+     - nfet_01v8, bias units
+     - W = 2, L = 20, each with a switch on ON
+     - 200 nA for Mf, whose source pole must sit far above the loop crossover
+   * - XMPS
+     - pfet_01v8
+     - W = 1, L = 0.5, gate ON
+     - pulls the follower source (VS) to VDD in power-down, so Mc and Mout are off
+   * - XCC
+     - cap_mim_m3_1
+     - about 5 pF
+     - VC no longer carries the gate capacitance of Mc and Mout, so Cc takes its place
+
+1.2 Headroom
+------------
+
+The cascode bias VCP comes from a longer diode (XMCP, L = 10), which gives Mc and Mout a VSD of at
+least VDsat + 0.1 V at 1 uA and lets IOUT reach VDD − 0.5 V. The following table gives the scratch
+margins of the follower stage at the five corners, with VG lowered as in 2.1, at α = 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD − VC at 10 nA (V)
+     - VC − V(sc) at 1 uA (V)
+     - Mc VSD − VDsat at 1 uA (V)
+     - OTA tail, lowest (V)
+   * - tt
+     - 0.352
+     - 0.525
+     - 0.237
+     - 0.266
+   * - ss_cold
+     - 0.378
+     - 0.360
+     - 0.215
+     - 0.210
+   * - ff_hot
+     - 0.308
+     - 0.703
+     - 0.260
+     - 0.331
+   * - sf, 0 C, 1.62 V
+     - 0.459
+     - 0.208
+     - 0.205
+     - 0.300
+   * - fs, 70 C, 1.98 V
+     - 0.226
+     - 0.858
+     - 0.276
+     - 0.241
+
+The thinnest margins are the bottom at sf and the top at fs, 8 and 26 mV beyond their bars. The
+loads at IOUT = 0.2 V and VDD − 0.5 V move Iout by at most 0.04 dB against the diode load.
+
+1.3 Loop
+--------
+
+The follower adds a pole at gm(Mf)/C(VS), about 6 uS into 2 to 3 pF of Mc and Mout gate, near
+400 kHz. With Cc at 2 pF the crossover rose to 34 kHz and the phase margin at Iout = 10 nA fell to
+23 to 32 degrees (scratch). With Cc at 5 pF it came back to 20 to 22 kHz and 47 to 57 degrees, and
+the 30 nA bandwidth at ss_cold to 22.8 kHz (scratch). The target is 50 degrees at every corner and
+25 kHz of bandwidth at ss_cold.
+
+2. Bias
+=======
+
+2.1 Log gate bias
+-----------------
+
+The OTA floor V(sc) ≈ VG + Vsg(MA) − Vgs(MK) must drop by about 0.1 V at the cold corners. VG is
+made as the difference of two nfet_01v8_lvt gate-source voltages (a W/L = 1/4 diode and a
+W/L = 320 follower, each at 100 nA), about 0.17 V and rising with temperature, which lowers the floor
+most where it is needed (sf and ss at 0 C) and keeps the tail node at 0.21 V or more. The follower
+also gives VG a source impedance of about 1/gm = 350 kOhm, against 26 mV/100 nA of the old diode, and
+its source junction and the MA and MB gates hold VG through supply steps. The degeneration diodes
+MD widen to W = 100 (L = 5), which gives the tail node 40 mV more room.
+
+A lower VG lowers SA and SB, so the log pair sees more source-to-well voltage, and its source slope k
+rises at the low end. In the scratch runs this moved conformance at 10 nA by +0.05 to +0.3 dB. The
+balance between the floor (VG, the self-cascode ratio of MK to MI) and k is settled in the design,
+with the conformance row and its margin as the judge.
+
+2.2 Cascode switch
+------------------
+
+VCPO, the input mirror's output cascode gate, is passed from VCP by a transmission gate (the nfet
+XMSN and a pfet_01v8 XMSQ, gate ONB), so that it no longer creeps back on subthreshold current near
+VDD. Scratch runs at ff_hot show VCPO within 0.01 mV of VCP 10 us after EN, against 137 mV before.
+
+3. Start-up
+===========
+
+In power-down VC is at VDD, FB (the antilog SB, the source of a 1000 um pfet) falls to about 0.55 V,
+and every bias line is off. At wake-up IW lifts the antilog SA by 0.5 V while FB gets nothing from an
+Mc that is off. The antilog OTA saturates and slews VC down at its tail current. Mc's current grows
+by e every n·UT of slew, and FB only catches up when Mc carries about 1 uA, so Iout peaks far above
+its final value. A peak within 3 dB would need the slew to stay under about 0.35·n·UT per FB time
+constant, which at 10 nA is a few mV/us against the 100 mV/us of the loop.
+
+The macro therefore holds IOUT open until the loop has settled, and releases it at a fixed delay
+after EN:
+
+- a pfet_01v8 switch XMMU (W = 20, L = 0.5) in series in the IOUT leg, gate RUNB, which passes 1 uA
+  with a few mV of drop and leaks picoamperes when open;
+- a release timer in seslog_bias: a 12.5 nA unit charges a MIM capacitor TMR from VSS, two inverters
+  (the first with L = 4 to keep its crossbar current low on the slow ramp) make RUN and RUNB, and an
+  nfet on ONB resets TMR in power-down, so every wake-up starts the same delay;
+- a faster bias start, so that the internal settle ends well ahead of the release.
+
+The release is aimed at 130 us after EN, and must land after the slowest internal settle and before
+about 170 us at every corner, to leave margin to the 200 us wake-up row. The wakeup bench prints the
+output's peak over its final value (overshoot_db, limit +3 dB) at each α and at 10 nA, 100 nA and
+1 uA, and the internal settle time of VC.
+
+A scratch variant with the mute on the output cascode's gate failed. The lvt cascode passed up to
+85 nA with its gate at its source at ff_hot, and the timer released at 72 to 94 us, before the loop
+had settled. Both faults are mended above by the series switch and the longer delay.
+
+4. Supply steps
+===============
+
+A 180 mV step in 1 us at tt moved Iout by −3.7 and +3.1 dB. VG, then a 100 nA diode under the gates
+of four 1000 um pfets in wells at VDD, dipped 119 mV. In a scratch variant with four times the VG
+current the dip halved and the Iout deviation fell only to −3.0/+2.7 dB. The rest comes from VC,
+which followed VDD by 163 of 180 mV, because Cc (2 pF to VDD) shares VC with about 0.2 pF of OTA drain
+junctions to VSS. In the new stage VC carries 5 pF to VDD against the same junctions, Mc's gate is
+VS, which the Mc and Mout gates tie to VDD, and VG has the lower impedance of 2.1. The datasheet
+reports the step and the supply rejection at 1, 10 and 100 kHz from .ac.
+
+5. Budgets
+==========
+
+The table gives the changed budgets against their rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - Row
+   * - supply power at tt, 100 nA, α = 1/2
+     - 2.25 uW as landed, plus 200 nA for Mf and 100 nA for VG, about 2.8 uW
+     - at most 5.4 uW
+   * - power-down current at ff_hot
+     - 1.3 nA as landed, timer and mute add only junctions
+     - at most 50 nA
+   * - wake-up at 100 nA
+     - the release delay, 130 us nominal, at most about 170 us
+     - at most 200 us
+   * - phase margin at Iout = 10 nA and 1 uA
+     - 50 degrees
+     - at least 45 degrees
+   * - bandwidth at 30 nA, ss_cold
+     - 25 kHz
+     - at least 20 kHz
+   * - conformance, α = 1/2
+     - within 0.7 dB at every corner and crossing (0.3 dB margin)
+     - ±1 dB
+
+6. Verification added
+=====================
+
+The transfer bench prints the two VC margins (vc_top_margin_v at 10 nA, vc_floor_margin_v at 1 uA,
+α = 1). A load bench runs the transfer curve into IOUT held at 0.2 V and at VDD − 0.5 V at every
+corner, held to the function row's ±1 dB. The wakeup bench checks that each record starts from the
+power-down level and ends within 1 dB of Iw·(Iin/Ix)^α, and prints overshoot_db, held by a row of the
+project's own. Every transient runs with gear. The crossings of doc/crossings.rst gain sf at 0 C and
+1.62 V and fs at 70 C and 1.98 V.
