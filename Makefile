@@ -13,8 +13,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 include mk/ctrl.mk
 include mk/xschem.mk
+include mk/layout.mk
 
-.PHONY: all netlists model transfer crossings test signoff pending check clean
+.PHONY: all netlists layout model transfer crossings test signoff pending check clean
 
 all: netlists
 
@@ -25,7 +26,7 @@ $(PYTHON_DEPS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-netlists: ctrl xschem model
+netlists: ctrl xschem layout model
 
 # Verilog-A model, compiled once here so parallel corners share one file; the
 # model bench compiles through the same function when it finds none

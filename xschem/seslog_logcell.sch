@@ -116,15 +116,6 @@ at the slow corner} 3310 386 0 0 0.18 0.18 {layer=8}
 T {degeneration diode, same device
 as the input, doubles the
 linear range} 3310 526 0 0 0.18 0.18 {layer=8}
-T {Estimated wire loads} 180 740 0 0 0.3 0.3 {}
-T {Remove these once the cell layout is drawn.} 180 774 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 235 908 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 395 908 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 555 908 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 715 908 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 875 908 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 1035 908 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 1195 908 0 0 0.18 0.18 {layer=8}
 N -100 0 3320 0 {}
 N 160 360 260 360 {}
 N 460 360 560 360 {}
@@ -266,14 +257,6 @@ N 3000 150 3040 150 {}
 N 3000 580 3280 580 {}
 N 3140 580 3140 640 {}
 N 3520 150 3640 150 {}
-N 220 900 220 940 {}
-N 380 900 380 940 {}
-N 540 900 540 940 {}
-N 700 900 700 940 {}
-N 860 900 860 940 {}
-N 1020 900 1020 940 {}
-N 1180 900 1180 940 {}
-N 180 940 1220 940 {}
 C {devices/iopin.sym} -100 0 0 1 {name=p1 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 140 360 0 0 {name=MA
 W=1000
@@ -828,46 +811,3 @@ C {devices/lab_pin.sym} 3040 150 0 1 {name=l75 sig_type=std_logic lab=OUT}
 C {devices/iopin.sym} 3140 640 0 1 {name=p76 lab=T4}
 C {devices/lab_pin.sym} 3520 150 0 0 {name=l77 sig_type=std_logic lab=OUT}
 C {devices/opin.sym} 3640 150 0 0 {name=p78 lab=OUT}
-C {devices/capa.sym} 220 870 0 0 {name=CSA
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 220 840 0 0 {name=l79 sig_type=std_logic lab=SA}
-C {devices/capa.sym} 380 870 0 0 {name=CSB
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 380 840 0 0 {name=l80 sig_type=std_logic lab=SB}
-C {devices/capa.sym} 540 870 0 0 {name=COUT
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 540 840 0 0 {name=l81 sig_type=std_logic lab=OUT}
-C {devices/capa.sym} 700 870 0 0 {name=CMR1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 840 0 0 {name=l82 sig_type=std_logic lab=MR1}
-C {devices/capa.sym} 860 870 0 0 {name=CMR2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 860 840 0 0 {name=l83 sig_type=std_logic lab=MR2}
-C {devices/capa.sym} 1020 870 0 0 {name=CMR3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1020 840 0 0 {name=l84 sig_type=std_logic lab=MR3}
-C {devices/capa.sym} 1180 870 0 0 {name=CMR4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1180 840 0 0 {name=l85 sig_type=std_logic lab=MR4}
-C {devices/lab_pin.sym} 180 940 0 0 {name=l86 sig_type=std_logic lab=VSS}

@@ -34,13 +34,6 @@ XMD4A SS4A SS4A T4 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 p
 XMD4B SS4B SS4B T4 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 XML4B MR4 MR4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
 XML4A OUT MR4 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=20 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
-CSA SA VSS 20f
-CSB SB VSS 20f
-COUT OUT VSS 20f
-CMR1 MR1 VSS 5f
-CMR2 MR2 VSS 5f
-CMR3 MR3 VSS 5f
-CMR4 MR4 VSS 5f
 .ends
 
 .subckt seslog_inmirror VDD VSS IIN OUT VCP ON
