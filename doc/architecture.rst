@@ -50,7 +50,7 @@ itself at sf and fs. The device table gives the candidate sizes.
    * - XMFT1..4
      - nfet_01v8, bias units
      - W = 2, L = 20, each with a switch on ON
-     - 200 nA for Mf, whose source pole must sit far above the loop crossover
+     - 200 to 400 nA for Mf, whose source pole must sit far above the loop crossover
    * - XMPS
      - pfet_01v8
      - W = 1, L = 0.5, gate ON
@@ -65,7 +65,8 @@ itself at sf and fs. The device table gives the candidate sizes.
 
 The cascode bias VCP comes from a longer diode (XMCP, L = 10), which gives Mc and Mout a VSD of at
 least VDsat + 0.1 V at 1 uA and lets IOUT reach VDD − 0.5 V. The following table gives the scratch
-margins of the follower stage at the five corners, with VG lowered as in 2.1, at α = 1.
+margins of the follower stage at the five corners, at α = 1, with the lower VG that 2.1 gave up. The
+design keeps VG and takes the same drop of the floor from the OTA side.
 
 .. list-table::
    :header-rows: 1
@@ -110,27 +111,27 @@ loads at IOUT = 0.2 V and VDD − 0.5 V move Iout by at most 0.04 dB against the
 The follower adds a pole at gm(Mf)/C(VS), about 6 uS into 2 to 3 pF of Mc and Mout gate, near
 400 kHz. With Cc at 2 pF the crossover rose to 34 kHz and the phase margin at Iout = 10 nA fell to
 23 to 32 degrees (scratch). With Cc at 5 pF it came back to 20 to 22 kHz and 47 to 57 degrees, and
-the 30 nA bandwidth at ss_cold to 22.8 kHz (scratch). The target is 50 degrees at every corner and
-25 kHz of bandwidth at ss_cold.
+the 30 nA bandwidth at ss_cold to 22.8 kHz (scratch). Both targets (50 degrees at every corner and
+25 kHz at ss_cold) cannot be met with that pole, because a larger Cc lowers the bandwidth and a
+smaller one lowers the margin. The follower therefore runs at up to 400 nA, or Mc and Mout take less
+gate area, so that its pole moves past 1 MHz and Cc can shrink.
 
 2. Bias
 =======
 
-2.1 Log gate bias
------------------
+2.1 Log gate bias and the OTA floor
+-----------------------------------
 
-The OTA floor V(sc) ≈ VG + Vsg(MA) − Vgs(MK) must drop by about 0.1 V at the cold corners. VG is
-made as the difference of two nfet_01v8_lvt gate-source voltages (a W/L = 1/4 diode and a
-W/L = 320 follower, each at 100 nA), about 0.17 V and rising with temperature, which lowers the floor
-most where it is needed (sf and ss at 0 C) and keeps the tail node at 0.21 V or more. The follower
-also gives VG a source impedance of about 1/gm = 350 kOhm, against 26 mV/100 nA of the old diode, and
-its source junction and the MA and MB gates hold VG through supply steps. The degeneration diodes
-MD widen to W = 100 (L = 5), which gives the tail node 40 mV more room.
-
-A lower VG lowers SA and SB, so the log pair sees more source-to-well voltage, and its source slope k
-rises at the low end. In the scratch runs this moved conformance at 10 nA by +0.05 to +0.3 dB. The
-balance between the floor (VG, the self-cascode ratio of MK to MI) and k is settled in the design,
-with the conformance row and its margin as the judge.
+The OTA floor V(sc) ≈ VG + Vsg(MA) − Vgs(MK) must drop by about 0.05 to 0.1 V at the cold corners.
+A lower VG was tried first (a difference of two nfet_01v8_lvt gate-source voltages, about 0.17 V).
+It lowers SA and SB, so the log pair sees more source-to-well voltage and its source slope k rises,
+and conformance at 10 nA grew to +1.05 dB at ss_cold. Its follower could also only sink its bias,
+so a rising supply step lifted VG by 0.12 V for 4 us. VG therefore stays the nfet_01v8_lvt diode of
+the first landing, and the floor is lowered from the OTA side instead: the self-cascode MK and the
+input MI both get a higher Vgs at the same width ratio, which lowers sc and the tail node together
+and leaves SA, SB and k alone. The degeneration diodes MD widen to W = 100 (L = 5), which gives the
+tail node 40 mV more room for this. A narrower MK also cuts the n+ drain junctions on VC, which are
+the only part of VC's capacitance that returns to VSS.
 
 2.2 Cascode switch
 ------------------
@@ -154,13 +155,16 @@ after EN:
 
 - a pfet_01v8 switch XMMU (W = 20, L = 0.5) in series in the IOUT leg, gate RUNB, which passes 1 uA
   with a few mV of drop and leaks picoamperes when open;
-- a release timer in seslog_bias: a 12.5 nA unit charges a MIM capacitor TMR from VSS, two inverters
-  (the first with L = 4 to keep its crossbar current low on the slow ramp) make RUN and RUNB, and an
-  nfet on ONB resets TMR in power-down, so every wake-up starts the same delay;
+- a release timer, its own leaf seslog_start: a 12.5 nA unit of the bias tree discharges a MIM
+  capacitor TMR that power-down holds at VDD, an inverter with L = 4 (to keep its crossbar current
+  low on the slow ramp) detects the crossing, and a latch that only ONB clears holds RUN and RUNB,
+  so that a supply step near the threshold can never mute the output again;
 - a faster bias start, so that the internal settle ends well ahead of the release.
 
-The release is aimed at 130 us after EN, and must land after the slowest internal settle and before
-about 170 us at every corner, to leave margin to the 200 us wake-up row. The wakeup bench prints the
+The delay scales with C·Vm/I, and the inverter's threshold Vm follows VDD, so over the crossings
+(sf, 0 C, 1.62 V with low capacitance to fs, 70 C, 1.98 V with high capacitance) it spans 0.72 to
+1.35 times its typical value. The slowest internal settle measured with Cc at 5 pF is 70 us, so the
+release is aimed at 110 us at tt, which keeps it between about 80 and 150 us everywhere. The wakeup bench prints the
 output's peak over its final value (overshoot_db, limit +3 dB) at each α and at 10 nA, 100 nA and
 1 uA, and the internal settle time of VC.
 
@@ -175,11 +179,30 @@ A 180 mV step in 1 us at tt moved Iout by −3.7 and +3.1 dB. VG, then a 100 nA 
 of four 1000 um pfets in wells at VDD, dipped 119 mV. In a scratch variant with four times the VG
 current the dip halved and the Iout deviation fell only to −3.0/+2.7 dB. The rest comes from VC,
 which followed VDD by 163 of 180 mV, because Cc (2 pF to VDD) shares VC with about 0.2 pF of OTA drain
-junctions to VSS. In the new stage VC carries 5 pF to VDD against the same junctions, Mc's gate is
-VS, which the Mc and Mout gates tie to VDD, and VG has the lower impedance of 2.1. The datasheet
-reports the step and the supply rejection at 1, 10 and 100 kHz from .ac.
+junctions to VSS. The first follower stage made the step worse (−5.7/+9.4 dB with the lower VG, −7.7/+6.1 dB with the
+old one, scratch). The narrower MK of 2.1 cuts VC's capacitance to VSS, VG keeps its diode and may
+take four times its current, and the step is measured again on the final circuit. The datasheet
+reports the step and the supply rejection at 1, 10 and 100 kHz from .ac, whatever they come to.
 
-5. Budgets
+5. Conformance
+==============
+
+Each OTA slice has an output conductance of about 1.2 nS at 25 nA a side (a slice bench at tt),
+mostly from its pfet_01v8_lvt loads, and it delivers no current at balance only when its output sits
+at its own mirror node MR. Both OTAs share VC, so every volt of VC away from MR moves the output by
+about 1.8 dB, and the swing of VC over the input range tilts the exponent by 1.5 to 2 %. The follower
+stage of 1.1 put VC 0.14 V above the old stage at ss_cold and moved conformance there by +0.27 dB.
+Two measures follow:
+
+- each load is two pfet_01v8_lvt devices of L = 20 in series with one gate, which cut the slice's
+  output conductance to 0.73 nS in the slice bench;
+- the follower is sized so that VC at Iout = Iw sits as near MR as the VC window allows at tt, ss_cold
+  and ff_hot.
+
+The tanh residual of 0.5 dB at the ends of the range at α = 1/2 stays, so the stretch row (±0.5 dB at
+tt) is still out of reach. Each attempt at it is recorded in doc/notes.
+
+6. Budgets
 ==========
 
 The table gives the changed budgets against their rows.
@@ -191,13 +214,13 @@ The table gives the changed budgets against their rows.
      - Budget
      - Row
    * - supply power at tt, 100 nA, α = 1/2
-     - 2.25 uW as landed, plus 200 nA for Mf and 100 nA for VG, about 2.8 uW
+     - 2.25 uW as landed, plus up to 400 nA for Mf and 300 nA more for VG, at most 3.6 uW
      - at most 5.4 uW
    * - power-down current at ff_hot
      - 1.3 nA as landed, timer and mute add only junctions
      - at most 50 nA
    * - wake-up at 100 nA
-     - the release delay, 130 us nominal, at most about 170 us
+     - the release delay, 110 us at tt, 80 to 150 us over the corners and crossings
      - at most 200 us
    * - phase margin at Iout = 10 nA and 1 uA
      - 50 degrees
@@ -209,7 +232,7 @@ The table gives the changed budgets against their rows.
      - within 0.7 dB at every corner and crossing (0.3 dB margin)
      - ±1 dB
 
-6. Verification added
+7. Verification added
 =====================
 
 The transfer bench prints the two VC margins (vc_top_margin_v at 10 nA, vc_floor_margin_v at 1 uA,
