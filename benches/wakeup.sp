@@ -27,7 +27,8 @@ foreach code 0 1 2
     reset
     tran 0.2u 400u
     let iout = i(vsense)
-    wrdata wakeup_asel{$code}_{$level}.txt iout
+    let vc = v(xdut.vc)
+    wrdata wakeup_asel{$code}_{$level}.txt iout vc
   end
 end
 .endc

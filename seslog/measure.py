@@ -299,6 +299,51 @@ def settle_time(time, value, t_start, tolerance_db=1.0, final=None):
     return float(time[late[-1]] - t_start)
 
 
+def band_settle_time(time, value, t_start, band):
+    """Time from t_start to the last sample outside +-band of the final value.
+
+    The band is in the unit of value, and the final value is the mean over the
+    last FINAL_WINDOW of the record. Returns 0.0 when no sample from t_start on
+    is outside.
+    """
+    time, value = _pair("time", time, "value", value, minimum=2)
+    _increasing("time", time)
+    t_start = _scalar("t_start", t_start)
+    band = _scalar("band", band, positive=True)
+    if not time[0] <= t_start <= time[-1]:
+        raise ValueError(f"t_start {t_start:g} s lies outside the record "
+                         f"({time[0]:g} s to {time[-1]:g} s)")
+
+    tail = time >= time[-1] - FINAL_WINDOW * (time[-1] - time[0])
+    final = float(value[tail].mean())
+    outside = np.abs(value - final) > band
+    if (outside & tail).any():
+        index = int(np.nonzero(outside & tail)[0][-1])
+        raise ValueError(f"not settled by the end of the record: value {value[index]:g} "
+                         f"at {time[index]:g} s is outside +-{band:g} of {final:g}")
+
+    late = np.nonzero(outside & (time >= t_start))[0]
+    if late.size == 0:
+        return 0.0
+    return float(time[late[-1]] - t_start)
+
+
+def check_moved(time, value, t_start, minimum):
+    """Raise unless the final value lies at least minimum away from the level before t_start."""
+    time, value = _pair("time", time, "value", value, minimum=2)
+    _increasing("time", time)
+    t_start = _scalar("t_start", t_start)
+    minimum = _scalar("minimum", minimum, positive=True)
+    before = time < t_start - 1e-9 * (time[-1] - time[0])
+    if not before.any():
+        raise ValueError(f"no sample before the wake-up at {t_start:g} s")
+    start = float(value[before].mean())
+    final = final_value(time, value)
+    if abs(final - start) < minimum:
+        raise ValueError(f"final value {final:g} lies within {minimum:g} of the level "
+                         f"{start:g} before the wake-up")
+
+
 def final_value(time, value):
     """Mean over the last FINAL_WINDOW of the record."""
     time, value = _pair("time", time, "value", value, minimum=2)

@@ -29,6 +29,8 @@ SPAN_LOW        = 10e-9              # A, transfer sweep must reach down to this
 SPAN_HIGH       = 1e-6               # A, and up to this
 SPAN_TOLERANCE  = 1e-6               # relative
 SETTLE_DB       = 1.0
+LOOP_BAND_V     = 5e-3               # V, band of the internal settle on VC
+LOOP_MOVE_V     = 0.05               # V, least travel of VC from its power-down level
 
 
 class _Source:
@@ -121,11 +123,12 @@ def wakeup(arguments, folder):
         raise ValueError(f"settle level {arguments.settle_level} is not among {arguments.levels}")
     settles = []
     overshoots = []
+    loop_settles = []
     for code, alpha in enumerate(ALPHAS):
         for level in arguments.levels:
             path = folder / arguments.file.format(code=code, level=level)
-            table = measure.read_table(path, [arguments.time, arguments.iout])
-            time, iout = table[arguments.time], table[arguments.iout]
+            table = measure.read_table(path, [arguments.time, arguments.iout, arguments.vc])
+            time, iout, vc = table[arguments.time], table[arguments.iout], table[arguments.vc]
             expected = float(measure.ideal_output([_current(level)], alpha)[0])
             with _Source(path):
                 measure.check_wakeup(time, iout, arguments.t_start, expected, SETTLE_DB)
@@ -133,8 +136,14 @@ def wakeup(arguments, folder):
                 if level == arguments.settle_level:
                     settle = measure.settle_time(time, iout, arguments.t_start, SETTLE_DB)
                     settles.append(settle * 1e6)
+
+                # VC behind the output switch, held to its own final value
+                measure.check_moved(time, vc, arguments.t_start, LOOP_MOVE_V)
+                loop = measure.band_settle_time(time, vc, arguments.t_start, LOOP_BAND_V)
+                loop_settles.append(loop * 1e6)
     return ([("settle_us", value) for value in settles]
-            + [("overshoot_db", value) for value in overshoots])
+            + [("overshoot_db", value) for value in overshoots]
+            + [("loop_settle_us", value) for value in loop_settles])
 
 
 # -----------------------------------------------------------------------------
@@ -178,6 +187,7 @@ def _parser():
                        help="input level at which the wake-up time is taken")
     bench.add_argument("--time", default="time", help="time column")
     bench.add_argument("--iout", default="iout", help="output current column")
+    bench.add_argument("--vc", default="vc", help="loop node voltage column")
     bench.set_defaults(run=wakeup)
     return parser
 

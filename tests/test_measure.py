@@ -420,3 +420,78 @@ def test_overshoot_bad_input():
 def test_settle_bad_tolerance():
     with pytest.raises(ValueError):
         measure.settle_time(TIME, wake_step(), 10e-6, tolerance_db=0.0)
+
+
+# -----------------------------------------------------------------------------
+#  band_settle_time and check_moved
+# -----------------------------------------------------------------------------
+
+def vc_step():
+    value = np.full(TIME.size, 1.3)
+    value[:100] = 1.8                # held at VDD until 10 us
+    return value
+
+
+def test_band_settle_known_excursion():
+    value = vc_step()
+    value[300:351] = 1.2             # 100 mV under from 30 us to 35 us
+    assert measure.band_settle_time(TIME, value, 10e-6, 5e-3) == pytest.approx(25e-6, rel=1e-9)
+
+
+def test_band_settle_takes_the_last_excursion_in_either_order():
+    large_first = vc_step()
+    large_first[300] = 1.0
+    large_first[600] = 1.306         # 6 mV over, outside
+    small_first = vc_step()
+    small_first[300] = 1.306
+    small_first[600] = 1.0
+    for value in (large_first, small_first):
+        assert measure.band_settle_time(TIME, value, 10e-6, 5e-3) == pytest.approx(50e-6, rel=1e-9)
+
+
+def test_band_settle_band_is_in_volts():
+    value = vc_step()
+    value[500] = 1.3045              # inside 5 mV
+    value[400] = 1.2945              # 5.5 mV under, outside
+    assert measure.band_settle_time(TIME, value, 10e-6, 5e-3) == pytest.approx(30e-6, rel=1e-9)
+    assert measure.band_settle_time(TIME, value, 10e-6, 6e-3) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_band_settle_ignores_samples_before_start():
+    assert measure.band_settle_time(TIME, vc_step(), 10e-6, 5e-3) == pytest.approx(0.0, abs=1e-15)
+    assert measure.band_settle_time(TIME, vc_step(), 5e-6, 5e-3) == pytest.approx(4.9e-6, rel=1e-9)
+
+
+def test_band_settle_not_settled_at_end():
+    value = vc_step()
+    value[-20::2] = 1.32
+    with pytest.raises(ValueError, match="not settled"):
+        measure.band_settle_time(TIME, value, 10e-6, 5e-3)
+
+
+@pytest.mark.parametrize("time, value, start, band", [
+    (TIME, vc_step(), 10e-6, 0.0),
+    (TIME, vc_step(), 10e-6, -5e-3),
+    (TIME, vc_step(), -1e-6, 5e-3),
+    (TIME, vc_step(), 101e-6, 5e-3),
+    (TIME[::-1], vc_step(), 10e-6, 5e-3),
+    (TIME, vc_step()[:-1], 10e-6, 5e-3),
+    (TIME, np.where(TIME == TIME[300], np.nan, vc_step()), 10e-6, 5e-3),
+    (TIME, ["1.8"] * 5 + ["x"] * (TIME.size - 5), 10e-6, 5e-3),
+])
+def test_band_settle_bad_input(time, value, start, band):
+    with pytest.raises(ValueError):
+        measure.band_settle_time(time, value, start, band)
+
+
+def test_check_moved():
+    measure.check_moved(TIME, vc_step(), 10e-6, 0.05)
+    measure.check_moved(TIME, 3.1 - vc_step(), 10e-6, 0.05)        # moving up
+    with pytest.raises(ValueError, match="within"):
+        measure.check_moved(TIME, np.full(TIME.size, 1.8), 10e-6, 0.05)
+    with pytest.raises(ValueError, match="within"):
+        measure.check_moved(TIME, vc_step(), 10e-6, 0.6)
+    with pytest.raises(ValueError, match="no sample before"):
+        measure.check_moved(TIME, vc_step(), 0.0, 0.05)
+    with pytest.raises(ValueError):
+        measure.check_moved(TIME, vc_step(), 10e-6, 0.0)

@@ -15,7 +15,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "tests" / "cases" / "netlists" / "cells_reference.spice"
-CELLS = ["seslog_logcell", "seslog_inmirror", "seslog_outstage", "seslog_bias"]
+CELLS = ["seslog_logcell", "seslog_inmirror", "seslog_outstage", "seslog_bias", "seslog_start"]
 
 SIZE_KEYS = ("W", "L", "nf", "MF")
 JUNCTION_KEYS = ("ad", "as", "pd", "ps")

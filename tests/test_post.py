@@ -61,14 +61,25 @@ def wakeup_record(level, alpha):
     return value
 
 
-def wakeup_file(folder, value=None, code=1, level="100n"):
-    """Nine wake-up records on the ideal law; value replaces one of them."""
+def vc_record(level):
+    vc = np.full(TIME.size, 1.3)
+    vc[:100] = 1.8                   # at VDD until 10 us
+    if level == "1u":
+        vc[500:551] = 1.2            # last sample outside 5 mV at 55 us
+    return vc
+
+
+def wakeup_file(folder, value=None, code=1, level="100n", vc=None):
+    """Nine wake-up records on the ideal law; value and vc replace one of them."""
     for index, alpha in enumerate((0.25, 0.5, 1.0)):
         for name in WAKEUP_LEVELS:
             record = wakeup_record(name, alpha)
-            if value is not None and (index, name) == (code, level):
-                record = value
-            write_table(folder / f"wakeup_asel{index}_{name}.txt", {"time": TIME, "iout": record})
+            loop = vc_record(name)
+            if (index, name) == (code, level):
+                record = record if value is None else value
+                loop = loop if vc is None else vc
+            write_table(folder / f"wakeup_asel{index}_{name}.txt",
+                        {"time": TIME, "iout": record, "vc": loop})
 
 
 def run_post(folder, *arguments):
@@ -165,6 +176,17 @@ def test_wakeup(tmp_path):
     pulse = 20 * np.log10(1.5)
     expected = [0.0, pulse, 0.0] * 3
     assert values(found, "overshoot_db") == [pytest.approx(value, abs=1e-5) for value in expected]
+    assert values(found, "loop_settle_us") == [pytest.approx(value, abs=1e-6)
+                                               for value in [0.0, 0.0, 45.0] * 3]
+
+
+def test_wakeup_loop_settle_after_output(tmp_path):
+    vc = vc_record("10n")
+    vc[800] = 1.31                   # 10 mV over at 80 us
+    wakeup_file(tmp_path, code=2, level="10n", vc=vc)
+    found = figures(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+    assert values(found, "loop_settle_us")[6] == pytest.approx(70.0, abs=1e-6)
+    assert values(found, "settle_us") == [pytest.approx(32.0, abs=1e-6)] * 3
 
 
 # -----------------------------------------------------------------------------
@@ -264,6 +286,34 @@ def test_wakeup_stuck_at_wrong_value(tmp_path):
 def test_wakeup_not_from_powerdown(tmp_path):
     value = np.full(TIME.size, 100e-9 * 0.1 ** 0.25)
     wakeup_file(tmp_path, value, code=0, level="10n")
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_loop_never_left_powerdown(tmp_path):
+    wakeup_file(tmp_path, code=0, level="1u", vc=np.full(TIME.size, 1.8))
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_loop_not_settled(tmp_path):
+    vc = vc_record("100n")
+    vc[-20::2] = 1.33
+    wakeup_file(tmp_path, vc=vc)
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_loop_column_missing(tmp_path):
+    wakeup_file(tmp_path)
+    edit(tmp_path / "wakeup_asel1_1u.txt", " vc ", " vcs ")
+    assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
+
+
+def test_wakeup_loop_garbled(tmp_path):
+    wakeup_file(tmp_path)
+    path = tmp_path / "wakeup_asel2_100n.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[300].split()
+    lines[300] = " ".join(fields[:2] + ["1.3e+O0"])
+    path.write_text("\n".join(lines) + "\n")
     assert_fails(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
 
 

@@ -85,9 +85,9 @@ T {pulls VG to VSS in power-down} 4810 826 0 0 0.18 0.18 {layer=8}
 T {Cascode bias} 4960 -60 0 0 0.3 0.3 {}
 T {opens the VCP diode in power-down
 so VCP can be pulled to VSS} 5090 106 0 0 0.18 0.18 {layer=8}
-T {sets VCP, sized so the mirrors
-keep about 0.2 V at 1 uA at
-every corner} 5090 246 0 0 0.18 0.18 {layer=8}
+T {sets VCP; L = 10 gives Mc and Mout
+VDsat + 0.1 V at 1 uA and lets IOUT
+reach VDD - 0.5 V} 5090 246 0 0 0.18 0.18 {layer=8}
 T {standard-threshold power-down
 switch in series with the branch} 5090 666 0 0 0.18 0.18 {layer=8}
 T {50 nA unit, 40 um2 for 1 %
@@ -900,7 +900,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 5160 80 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5040 220 0 0 {name=MCP
 W=0.42
-L=3
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -990,3 +990,298 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 700 1140 0 0 {name=l104 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 180 1240 0 0 {name=l105 sig_type=std_logic lab=VSS}
+T {Follower sink} 5660 480 0 0 0.3 0.3 {}
+T {four 50 nA units into TF, 200 nA
+for the output stage's follower} 5660 520 0 0 0.18 0.18 {layer=8}
+T {Timer sink} 6840 480 0 0 0.3 0.3 {}
+T {12.5 nA for the release timer: four
+unit devices in series match the
+units better than one narrow device} 6840 520 0 0 0.18 0.18 {layer=8}
+N 5720 610 5720 590 {}
+N 5720 670 5720 690 {}
+N 5680 640 5650 640 {}
+N 5720 640 5760 640 {}
+N 5720 770 5720 750 {}
+N 5720 830 5720 850 {}
+N 5680 800 5650 800 {}
+N 5720 800 5760 800 {}
+N 6000 610 6000 590 {}
+N 6000 670 6000 690 {}
+N 5960 640 5930 640 {}
+N 6000 640 6040 640 {}
+N 6000 770 6000 750 {}
+N 6000 830 6000 850 {}
+N 5960 800 5930 800 {}
+N 6000 800 6040 800 {}
+N 6280 610 6280 590 {}
+N 6280 670 6280 690 {}
+N 6240 640 6210 640 {}
+N 6280 640 6320 640 {}
+N 6280 770 6280 750 {}
+N 6280 830 6280 850 {}
+N 6240 800 6210 800 {}
+N 6280 800 6320 800 {}
+N 6560 610 6560 590 {}
+N 6560 670 6560 690 {}
+N 6520 640 6490 640 {}
+N 6560 640 6600 640 {}
+N 6560 770 6560 750 {}
+N 6560 830 6560 850 {}
+N 6520 800 6490 800 {}
+N 6560 800 6600 800 {}
+N 6900 610 6900 590 {}
+N 6900 670 6900 690 {}
+N 6860 640 6830 640 {}
+N 6900 640 6940 640 {}
+N 6900 770 6900 750 {}
+N 6900 830 6900 850 {}
+N 6860 800 6830 800 {}
+N 6900 800 6940 800 {}
+N 7100 770 7100 750 {}
+N 7100 830 7100 850 {}
+N 7060 800 7030 800 {}
+N 7100 800 7140 800 {}
+N 7300 770 7300 750 {}
+N 7300 830 7300 850 {}
+N 7260 800 7230 800 {}
+N 7300 800 7340 800 {}
+N 7500 770 7500 750 {}
+N 7500 830 7500 850 {}
+N 7460 800 7430 800 {}
+N 7500 800 7540 800 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 640 0 0 {name=MSTF1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5720 590 0 1 {name=l400 sig_type=std_logic lab=TF}
+C {devices/lab_pin.sym} 5720 690 0 1 {name=l401 sig_type=std_logic lab=DTF1}
+C {devices/lab_pin.sym} 5650 640 0 0 {name=l402 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 5760 640 0 1 {name=l403 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 800 0 0 {name=MUTF1
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5720 750 0 1 {name=l404 sig_type=std_logic lab=DTF1}
+C {devices/lab_pin.sym} 5720 850 0 1 {name=l405 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5650 800 0 0 {name=l406 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 5760 800 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5980 640 0 0 {name=MSTF2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6000 590 0 1 {name=l408 sig_type=std_logic lab=TF}
+C {devices/lab_pin.sym} 6000 690 0 1 {name=l409 sig_type=std_logic lab=DTF2}
+C {devices/lab_pin.sym} 5930 640 0 0 {name=l410 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 6040 640 0 1 {name=l411 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 5980 800 0 0 {name=MUTF2
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6000 750 0 1 {name=l412 sig_type=std_logic lab=DTF2}
+C {devices/lab_pin.sym} 6000 850 0 1 {name=l413 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5930 800 0 0 {name=l414 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 6040 800 0 1 {name=l415 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6260 640 0 0 {name=MSTF3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6280 590 0 1 {name=l416 sig_type=std_logic lab=TF}
+C {devices/lab_pin.sym} 6280 690 0 1 {name=l417 sig_type=std_logic lab=DTF3}
+C {devices/lab_pin.sym} 6210 640 0 0 {name=l418 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 6320 640 0 1 {name=l419 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6260 800 0 0 {name=MUTF3
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6280 750 0 1 {name=l420 sig_type=std_logic lab=DTF3}
+C {devices/lab_pin.sym} 6280 850 0 1 {name=l421 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 6210 800 0 0 {name=l422 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 6320 800 0 1 {name=l423 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6540 640 0 0 {name=MSTF4
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6560 590 0 1 {name=l424 sig_type=std_logic lab=TF}
+C {devices/lab_pin.sym} 6560 690 0 1 {name=l425 sig_type=std_logic lab=DTF4}
+C {devices/lab_pin.sym} 6490 640 0 0 {name=l426 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 6600 640 0 1 {name=l427 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6540 800 0 0 {name=MUTF4
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6560 750 0 1 {name=l428 sig_type=std_logic lab=DTF4}
+C {devices/lab_pin.sym} 6560 850 0 1 {name=l429 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 6490 800 0 0 {name=l430 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 6600 800 0 1 {name=l431 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6880 640 0 0 {name=MSTT
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6900 590 0 1 {name=l432 sig_type=std_logic lab=TT}
+C {devices/lab_pin.sym} 6900 690 0 1 {name=l433 sig_type=std_logic lab=DTT}
+C {devices/lab_pin.sym} 6830 640 0 0 {name=l434 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 6940 640 0 1 {name=l435 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6880 800 0 0 {name=MUTT1
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 7080 800 0 0 {name=MUTT2
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 7280 800 0 0 {name=MUTT3
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 7480 800 0 0 {name=MUTT4
+W=2
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 6900 750 0 1 {name=l440 sig_type=std_logic lab=DTT}
+C {devices/lab_pin.sym} 6900 850 0 1 {name=l441 sig_type=std_logic lab=DT1}
+C {devices/lab_pin.sym} 6830 800 0 0 {name=l442 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 6940 800 0 1 {name=l443 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 7100 750 0 1 {name=l444 sig_type=std_logic lab=DT1}
+C {devices/lab_pin.sym} 7100 850 0 1 {name=l445 sig_type=std_logic lab=DT2}
+C {devices/lab_pin.sym} 7030 800 0 0 {name=l446 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 7140 800 0 1 {name=l447 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 7300 750 0 1 {name=l448 sig_type=std_logic lab=DT2}
+C {devices/lab_pin.sym} 7300 850 0 1 {name=l449 sig_type=std_logic lab=DT3}
+C {devices/lab_pin.sym} 7230 800 0 0 {name=l450 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 7340 800 0 1 {name=l451 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 7500 750 0 1 {name=l452 sig_type=std_logic lab=DT3}
+C {devices/lab_pin.sym} 7500 850 0 1 {name=l453 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 7430 800 0 0 {name=l454 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 7540 800 0 1 {name=l455 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} 5660 940 0 0 {name=p200 lab=TF}
+C {devices/iopin.sym} 6840 940 0 0 {name=p201 lab=TT}

@@ -18,11 +18,13 @@ T {cascode, weak inversion up
 to 1 uA for a small VGS swing} 170 246 0 1 0.18 0.18 {layer=8}
 T {cascode, weak inversion up
 to 1 uA for a small VGS swing} 510 246 0 0 0.18 0.18 {layer=8}
-T {Power-down switch} 640 -60 0 0 0.3 0.3 {}
+T {Power-down switches} 640 -60 0 0 0.3 0.3 {}
 T {turns the output cascode off
 in power-down} 790 106 0 0 0.18 0.18 {layer=8}
 T {input diode path keeps
 conducting in power-down} 790 246 0 0 0.18 0.18 {layer=8}
+T {standard-threshold pfet beside MSN,
+so VCPO reaches VCP near VDD} 1050 166 0 0 0.18 0.18 {layer=8}
 T {Estimated wire loads} 180 430 0 0 0.3 0.3 {}
 T {Remove these once the cell layout is drawn.} 180 464 0 0 0.18 0.18 {layer=8}
 T {wire load estimate} 235 598 0 0 0.18 0.18 {layer=8}
@@ -55,6 +57,10 @@ N 700 80 700 220 {}
 N 700 220 720 220 {}
 N 660 150 700 150 {}
 N 760 250 760 280 {}
+N 980 160 980 190 {}
+N 980 250 980 280 {}
+N 900 220 940 220 {}
+N 980 220 1020 220 {}
 N 220 590 220 620 {}
 N 380 590 380 620 {}
 N 540 590 540 620 {}
@@ -180,3 +186,22 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 540 530 0 0 {name=l21 sig_type=std_logic lab=N2}
 C {devices/iopin.sym} -100 620 0 1 {name=p22 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=MSQ
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 160 0 1 {name=l23 sig_type=std_logic lab=VCPO}
+C {devices/lab_pin.sym} 980 280 0 1 {name=l24 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 900 220 0 0 {name=l25 sig_type=std_logic lab=ONB}
+C {devices/lab_pin.sym} 1020 220 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {devices/ipin.sym} 0 500 0 0 {name=p27 lab=ONB}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {------------------------------------------------------------
 seslog_logcell.sch  Weak-inversion log cell with four OTA slices
-------------------------------------------------------------} -120 -190 0 0 0.4 0.4 {}
-T {Log pair} 120 -60 0 0 0.3 0.3 {}
+------------------------------------------------------------} -120 -360 0 0 0.4 0.4 {}
+T {Log pair} 120 -260 0 0 0.3 0.3 {}
 T {1 uA at 0.5 nA per square keeps
 the source slope near 1 (the kit
 card's slope doubles above
@@ -16,106 +16,114 @@ T {1 uA at 0.5 nA per square keeps
 the source slope near 1 (the kit
 card's slope doubles above
 about 1 nA per square)} 490 386 0 0 0.18 0.18 {layer=8}
-T {OTA slice 1} 970 -60 0 0 0.3 0.3 {}
-T {mirror load, 200 um^2 for 2 %,
-weak inversion keeps it saturated
-with 0.19 V across it at ff and 70 C} 870 106 0 1 0.18 0.18 {layer=8}
-T {self-cascode at 50x the input's
-W/L leaves the input about 0.1 V
-of VDS and raises rout} 870 246 0 1 0.18 0.18 {layer=8}
-T {100 um2 for offset, W/L of 4
-holds the tail above 0.15 V
-at the slow corner} 870 386 0 1 0.18 0.18 {layer=8}
-T {degeneration diode, same device
-as the input, doubles the
-linear range} 870 526 0 1 0.18 0.18 {layer=8}
-T {mirror load, 200 um^2 for 2 %,
-weak inversion keeps it saturated
-with 0.19 V across it at ff and 70 C} 1210 106 0 0 0.18 0.18 {layer=8}
-T {self-cascode at 50x the input's
-W/L leaves the input about 0.1 V
-of VDS and raises rout} 1210 246 0 0 0.18 0.18 {layer=8}
-T {100 um2 for offset, W/L of 4
-holds the tail above 0.15 V
-at the slow corner} 1210 386 0 0 0.18 0.18 {layer=8}
-T {degeneration diode, same device
-as the input, doubles the
-linear range} 1210 526 0 0 0.18 0.18 {layer=8}
-T {OTA slice 2} 1670 -60 0 0 0.3 0.3 {}
-T {mirror load, 200 um^2 for 2 %,
-weak inversion keeps it saturated
-with 0.19 V across it at ff and 70 C} 1570 106 0 1 0.18 0.18 {layer=8}
-T {self-cascode at 50x the input's
-W/L leaves the input about 0.1 V
-of VDS and raises rout} 1570 246 0 1 0.18 0.18 {layer=8}
-T {100 um2 for offset, W/L of 4
-holds the tail above 0.15 V
-at the slow corner} 1570 386 0 1 0.18 0.18 {layer=8}
-T {degeneration diode, same device
-as the input, doubles the
-linear range} 1570 526 0 1 0.18 0.18 {layer=8}
-T {mirror load, 200 um^2 for 2 %,
-weak inversion keeps it saturated
-with 0.19 V across it at ff and 70 C} 1910 106 0 0 0.18 0.18 {layer=8}
-T {self-cascode at 50x the input's
-W/L leaves the input about 0.1 V
-of VDS and raises rout} 1910 246 0 0 0.18 0.18 {layer=8}
-T {100 um2 for offset, W/L of 4
-holds the tail above 0.15 V
-at the slow corner} 1910 386 0 0 0.18 0.18 {layer=8}
-T {degeneration diode, same device
-as the input, doubles the
-linear range} 1910 526 0 0 0.18 0.18 {layer=8}
-T {OTA slice 3} 2370 -60 0 0 0.3 0.3 {}
-T {mirror load, 200 um^2 for 2 %,
-weak inversion keeps it saturated
-with 0.19 V across it at ff and 70 C} 2270 106 0 1 0.18 0.18 {layer=8}
-T {self-cascode at 50x the input's
-W/L leaves the input about 0.1 V
-of VDS and raises rout} 2270 246 0 1 0.18 0.18 {layer=8}
-T {100 um2 for offset, W/L of 4
-holds the tail above 0.15 V
-at the slow corner} 2270 386 0 1 0.18 0.18 {layer=8}
-T {degeneration diode, same device
-as the input, doubles the
-linear range} 2270 526 0 1 0.18 0.18 {layer=8}
-T {mirror load, 200 um^2 for 2 %,
-weak inversion keeps it saturated
-with 0.19 V across it at ff and 70 C} 2610 106 0 0 0.18 0.18 {layer=8}
-T {self-cascode at 50x the input's
-W/L leaves the input about 0.1 V
-of VDS and raises rout} 2610 246 0 0 0.18 0.18 {layer=8}
-T {100 um2 for offset, W/L of 4
-holds the tail above 0.15 V
-at the slow corner} 2610 386 0 0 0.18 0.18 {layer=8}
-T {degeneration diode, same device
-as the input, doubles the
-linear range} 2610 526 0 0 0.18 0.18 {layer=8}
-T {OTA slice 4} 3070 -60 0 0 0.3 0.3 {}
-T {mirror load, 200 um^2 for 2 %,
-weak inversion keeps it saturated
-with 0.19 V across it at ff and 70 C} 2970 106 0 1 0.18 0.18 {layer=8}
-T {self-cascode at 50x the input's
-W/L leaves the input about 0.1 V
-of VDS and raises rout} 2970 246 0 1 0.18 0.18 {layer=8}
-T {100 um2 for offset, W/L of 4
-holds the tail above 0.15 V
-at the slow corner} 2970 386 0 1 0.18 0.18 {layer=8}
-T {degeneration diode, same device
-as the input, doubles the
-linear range} 2970 526 0 1 0.18 0.18 {layer=8}
-T {mirror load, 200 um^2 for 2 %,
-weak inversion keeps it saturated
-with 0.19 V across it at ff and 70 C} 3310 106 0 0 0.18 0.18 {layer=8}
-T {self-cascode at 50x the input's
-W/L leaves the input about 0.1 V
-of VDS and raises rout} 3310 246 0 0 0.18 0.18 {layer=8}
-T {100 um2 for offset, W/L of 4
-holds the tail above 0.15 V
-at the slow corner} 3310 386 0 0 0.18 0.18 {layer=8}
-T {degeneration diode, same device
-as the input, doubles the
-linear range} 3310 526 0 0 0.18 0.18 {layer=8}
+T {OTA slice 1} 970 -260 0 0 0.3 0.3 {}
+T {mirror load, two L = 20 devices in
+series on one gate, about twice the
+output resistance of one device} 870 106 0 1 0.18 0.18 {layer=8}
+T {self-cascode at W/L 3 puts SC about
+45 mV lower than at W/L 40, which
+the VC floor at sf and 0 C needs;
+L = 2 for output resistance} 870 246 0 1 0.18 0.18 {layer=8}
+T {W/L of 1/4 keeps the self-cascode
+ratio at 12; 25 um2 keeps the gate
+load on SB low for the loop margin} 870 386 0 1 0.18 0.18 {layer=8}
+T {degeneration diode at W/L 20
+doubles the linear range and
+gives the tail 40 mV more room} 870 526 0 1 0.18 0.18 {layer=8}
+T {mirror load, two L = 20 devices in
+series on one gate, about twice the
+output resistance of one device} 1210 106 0 0 0.18 0.18 {layer=8}
+T {self-cascode at W/L 3 puts SC about
+45 mV lower than at W/L 40, which
+the VC floor at sf and 0 C needs;
+L = 2 for output resistance} 1210 246 0 0 0.18 0.18 {layer=8}
+T {W/L of 1/4 keeps the self-cascode
+ratio at 12; 25 um2 keeps the gate
+load on SB low for the loop margin} 1210 386 0 0 0.18 0.18 {layer=8}
+T {degeneration diode at W/L 20
+doubles the linear range and
+gives the tail 40 mV more room} 1210 526 0 0 0.18 0.18 {layer=8}
+T {OTA slice 2} 1670 -260 0 0 0.3 0.3 {}
+T {mirror load, two L = 20 devices in
+series on one gate, about twice the
+output resistance of one device} 1570 106 0 1 0.18 0.18 {layer=8}
+T {self-cascode at W/L 3 puts SC about
+45 mV lower than at W/L 40, which
+the VC floor at sf and 0 C needs;
+L = 2 for output resistance} 1570 246 0 1 0.18 0.18 {layer=8}
+T {W/L of 1/4 keeps the self-cascode
+ratio at 12; 25 um2 keeps the gate
+load on SB low for the loop margin} 1570 386 0 1 0.18 0.18 {layer=8}
+T {degeneration diode at W/L 20
+doubles the linear range and
+gives the tail 40 mV more room} 1570 526 0 1 0.18 0.18 {layer=8}
+T {mirror load, two L = 20 devices in
+series on one gate, about twice the
+output resistance of one device} 1910 106 0 0 0.18 0.18 {layer=8}
+T {self-cascode at W/L 3 puts SC about
+45 mV lower than at W/L 40, which
+the VC floor at sf and 0 C needs;
+L = 2 for output resistance} 1910 246 0 0 0.18 0.18 {layer=8}
+T {W/L of 1/4 keeps the self-cascode
+ratio at 12; 25 um2 keeps the gate
+load on SB low for the loop margin} 1910 386 0 0 0.18 0.18 {layer=8}
+T {degeneration diode at W/L 20
+doubles the linear range and
+gives the tail 40 mV more room} 1910 526 0 0 0.18 0.18 {layer=8}
+T {OTA slice 3} 2370 -260 0 0 0.3 0.3 {}
+T {mirror load, two L = 20 devices in
+series on one gate, about twice the
+output resistance of one device} 2270 106 0 1 0.18 0.18 {layer=8}
+T {self-cascode at W/L 3 puts SC about
+45 mV lower than at W/L 40, which
+the VC floor at sf and 0 C needs;
+L = 2 for output resistance} 2270 246 0 1 0.18 0.18 {layer=8}
+T {W/L of 1/4 keeps the self-cascode
+ratio at 12; 25 um2 keeps the gate
+load on SB low for the loop margin} 2270 386 0 1 0.18 0.18 {layer=8}
+T {degeneration diode at W/L 20
+doubles the linear range and
+gives the tail 40 mV more room} 2270 526 0 1 0.18 0.18 {layer=8}
+T {mirror load, two L = 20 devices in
+series on one gate, about twice the
+output resistance of one device} 2610 106 0 0 0.18 0.18 {layer=8}
+T {self-cascode at W/L 3 puts SC about
+45 mV lower than at W/L 40, which
+the VC floor at sf and 0 C needs;
+L = 2 for output resistance} 2610 246 0 0 0.18 0.18 {layer=8}
+T {W/L of 1/4 keeps the self-cascode
+ratio at 12; 25 um2 keeps the gate
+load on SB low for the loop margin} 2610 386 0 0 0.18 0.18 {layer=8}
+T {degeneration diode at W/L 20
+doubles the linear range and
+gives the tail 40 mV more room} 2610 526 0 0 0.18 0.18 {layer=8}
+T {OTA slice 4} 3070 -260 0 0 0.3 0.3 {}
+T {mirror load, two L = 20 devices in
+series on one gate, about twice the
+output resistance of one device} 2970 106 0 1 0.18 0.18 {layer=8}
+T {self-cascode at W/L 3 puts SC about
+45 mV lower than at W/L 40, which
+the VC floor at sf and 0 C needs;
+L = 2 for output resistance} 2970 246 0 1 0.18 0.18 {layer=8}
+T {W/L of 1/4 keeps the self-cascode
+ratio at 12; 25 um2 keeps the gate
+load on SB low for the loop margin} 2970 386 0 1 0.18 0.18 {layer=8}
+T {degeneration diode at W/L 20
+doubles the linear range and
+gives the tail 40 mV more room} 2970 526 0 1 0.18 0.18 {layer=8}
+T {mirror load, two L = 20 devices in
+series on one gate, about twice the
+output resistance of one device} 3310 106 0 0 0.18 0.18 {layer=8}
+T {self-cascode at W/L 3 puts SC about
+45 mV lower than at W/L 40, which
+the VC floor at sf and 0 C needs;
+L = 2 for output resistance} 3310 246 0 0 0.18 0.18 {layer=8}
+T {W/L of 1/4 keeps the self-cascode
+ratio at 12; 25 um2 keeps the gate
+load on SB low for the loop margin} 3310 386 0 0 0.18 0.18 {layer=8}
+T {degeneration diode at W/L 20
+doubles the linear range and
+gives the tail 40 mV more room} 3310 526 0 0 0.18 0.18 {layer=8}
 N -100 0 3320 0 {}
 N 160 360 260 360 {}
 N 460 360 560 360 {}
@@ -132,7 +140,7 @@ N 800 80 900 80 {}
 N 800 220 900 220 {}
 N 800 360 900 360 {}
 N 800 500 900 500 {}
-N 900 0 900 50 {}
+N 900 30 900 50 {}
 N 900 110 900 190 {}
 N 900 250 900 330 {}
 N 900 390 900 470 {}
@@ -145,7 +153,7 @@ N 1180 80 1280 80 {}
 N 1180 220 1280 220 {}
 N 1180 360 1280 360 {}
 N 1180 500 1280 500 {}
-N 1180 0 1180 50 {}
+N 1180 30 1180 50 {}
 N 1180 110 1180 190 {}
 N 1180 250 1180 330 {}
 N 1180 390 1180 470 {}
@@ -164,7 +172,7 @@ N 1500 80 1600 80 {}
 N 1500 220 1600 220 {}
 N 1500 360 1600 360 {}
 N 1500 500 1600 500 {}
-N 1600 0 1600 50 {}
+N 1600 30 1600 50 {}
 N 1600 110 1600 190 {}
 N 1600 250 1600 330 {}
 N 1600 390 1600 470 {}
@@ -177,7 +185,7 @@ N 1880 80 1980 80 {}
 N 1880 220 1980 220 {}
 N 1880 360 1980 360 {}
 N 1880 500 1980 500 {}
-N 1880 0 1880 50 {}
+N 1880 30 1880 50 {}
 N 1880 110 1880 190 {}
 N 1880 250 1880 330 {}
 N 1880 390 1880 470 {}
@@ -196,7 +204,7 @@ N 2200 80 2300 80 {}
 N 2200 220 2300 220 {}
 N 2200 360 2300 360 {}
 N 2200 500 2300 500 {}
-N 2300 0 2300 50 {}
+N 2300 30 2300 50 {}
 N 2300 110 2300 190 {}
 N 2300 250 2300 330 {}
 N 2300 390 2300 470 {}
@@ -209,7 +217,7 @@ N 2580 80 2680 80 {}
 N 2580 220 2680 220 {}
 N 2580 360 2680 360 {}
 N 2580 500 2680 500 {}
-N 2580 0 2580 50 {}
+N 2580 30 2580 50 {}
 N 2580 110 2580 190 {}
 N 2580 250 2580 330 {}
 N 2580 390 2580 470 {}
@@ -228,7 +236,7 @@ N 2900 80 3000 80 {}
 N 2900 220 3000 220 {}
 N 2900 360 3000 360 {}
 N 2900 500 3000 500 {}
-N 3000 0 3000 50 {}
+N 3000 30 3000 50 {}
 N 3000 110 3000 190 {}
 N 3000 250 3000 330 {}
 N 3000 390 3000 470 {}
@@ -241,7 +249,7 @@ N 3280 80 3380 80 {}
 N 3280 220 3380 220 {}
 N 3280 360 3380 360 {}
 N 3280 500 3380 500 {}
-N 3280 0 3280 50 {}
+N 3280 30 3280 50 {}
 N 3280 110 3280 190 {}
 N 3280 250 3280 330 {}
 N 3280 390 3280 470 {}
@@ -257,6 +265,38 @@ N 3000 150 3040 150 {}
 N 3000 580 3280 580 {}
 N 3140 580 3140 640 {}
 N 3520 150 3640 150 {}
+N 900 -160 900 -180 {}
+N 900 -100 900 -80 {}
+N 940 -130 980 -130 {}
+N 900 -130 860 -130 {}
+N 1180 -160 1180 -180 {}
+N 1180 -100 1180 -80 {}
+N 1140 -130 1100 -130 {}
+N 1180 -130 1220 -130 {}
+N 1600 -160 1600 -180 {}
+N 1600 -100 1600 -80 {}
+N 1640 -130 1680 -130 {}
+N 1600 -130 1560 -130 {}
+N 1880 -160 1880 -180 {}
+N 1880 -100 1880 -80 {}
+N 1840 -130 1800 -130 {}
+N 1880 -130 1920 -130 {}
+N 2300 -160 2300 -180 {}
+N 2300 -100 2300 -80 {}
+N 2340 -130 2380 -130 {}
+N 2300 -130 2260 -130 {}
+N 2580 -160 2580 -180 {}
+N 2580 -100 2580 -80 {}
+N 2540 -130 2500 -130 {}
+N 2580 -130 2620 -130 {}
+N 3000 -160 3000 -180 {}
+N 3000 -100 3000 -80 {}
+N 3040 -130 3080 -130 {}
+N 3000 -130 2960 -130 {}
+N 3280 -160 3280 -180 {}
+N 3280 -100 3280 -80 {}
+N 3240 -130 3200 -130 {}
+N 3280 -130 3320 -130 {}
 C {devices/iopin.sym} -100 0 0 1 {name=p1 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 140 360 0 0 {name=MA
 W=1000
@@ -293,7 +333,7 @@ C {devices/ipin.sym} 0 240 0 0 {name=p5 lab=SA}
 C {devices/ipin.sym} 0 360 0 0 {name=p6 lab=VG}
 C {devices/lab_pin.sym} 380 360 0 0 {name=l7 sig_type=std_logic lab=VG}
 C {devices/iopin.sym} -100 640 0 1 {name=p8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 80 0 1 {name=ML1A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 80 0 1 {name=ML1AL
 W=10
 L=20
 nf=2
@@ -308,9 +348,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 220 0 1 {name=MK1A
-W=100
-L=0.5
-nf=10
+W=6
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -322,8 +362,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 360 0 1 {name=MI1A
-W=20
-L=5
+W=2.5
+L=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -336,9 +376,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 500 0 1 {name=MD1A
-W=20
+W=100
 L=5
-nf=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -349,7 +389,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 80 0 0 {name=ML1B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 80 0 0 {name=ML1BL
 W=10
 L=20
 nf=2
@@ -364,9 +404,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 220 0 0 {name=MK1B
-W=100
-L=0.5
-nf=10
+W=6
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -378,8 +418,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 360 0 0 {name=MI1B
-W=20
-L=5
+W=2.5
+L=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -392,9 +432,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 500 0 0 {name=MD1B
-W=20
+W=100
 L=5
-nf=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -422,7 +462,7 @@ C {devices/lab_pin.sym} 1100 290 0 0 {name=l22 sig_type=std_logic lab=SB}
 C {devices/lab_wire.sym} 1170 150 0 0 {name=l23 sig_type=std_logic lab=MR1}
 C {devices/lab_pin.sym} 940 150 0 1 {name=l24 sig_type=std_logic lab=OUT}
 C {devices/iopin.sym} 1040 640 0 1 {name=p25 lab=T1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 80 0 1 {name=ML2A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 80 0 1 {name=ML2AL
 W=10
 L=20
 nf=2
@@ -437,9 +477,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 220 0 1 {name=MK2A
-W=100
-L=0.5
-nf=10
+W=6
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -451,8 +491,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 360 0 1 {name=MI2A
-W=20
-L=5
+W=2.5
+L=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -465,9 +505,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 500 0 1 {name=MD2A
-W=20
+W=100
 L=5
-nf=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -478,7 +518,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 80 0 0 {name=ML2B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 80 0 0 {name=ML2BL
 W=10
 L=20
 nf=2
@@ -493,9 +533,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 220 0 0 {name=MK2B
-W=100
-L=0.5
-nf=10
+W=6
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -507,8 +547,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 360 0 0 {name=MI2B
-W=20
-L=5
+W=2.5
+L=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -521,9 +561,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 500 0 0 {name=MD2B
-W=20
+W=100
 L=5
-nf=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -551,7 +591,7 @@ C {devices/lab_pin.sym} 1800 290 0 0 {name=l39 sig_type=std_logic lab=SB}
 C {devices/lab_wire.sym} 1870 150 0 0 {name=l40 sig_type=std_logic lab=MR2}
 C {devices/lab_pin.sym} 1640 150 0 1 {name=l41 sig_type=std_logic lab=OUT}
 C {devices/iopin.sym} 1740 640 0 1 {name=p42 lab=T2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2320 80 0 1 {name=ML3A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2320 80 0 1 {name=ML3AL
 W=10
 L=20
 nf=2
@@ -566,9 +606,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2320 220 0 1 {name=MK3A
-W=100
-L=0.5
-nf=10
+W=6
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -580,8 +620,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2320 360 0 1 {name=MI3A
-W=20
-L=5
+W=2.5
+L=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -594,9 +634,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2320 500 0 1 {name=MD3A
-W=20
+W=100
 L=5
-nf=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -607,7 +647,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 80 0 0 {name=ML3B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 80 0 0 {name=ML3BL
 W=10
 L=20
 nf=2
@@ -622,9 +662,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 220 0 0 {name=MK3B
-W=100
-L=0.5
-nf=10
+W=6
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -636,8 +676,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 360 0 0 {name=MI3B
-W=20
-L=5
+W=2.5
+L=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -650,9 +690,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2560 500 0 0 {name=MD3B
-W=20
+W=100
 L=5
-nf=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -680,7 +720,7 @@ C {devices/lab_pin.sym} 2500 290 0 0 {name=l56 sig_type=std_logic lab=SB}
 C {devices/lab_wire.sym} 2570 150 0 0 {name=l57 sig_type=std_logic lab=MR3}
 C {devices/lab_pin.sym} 2340 150 0 1 {name=l58 sig_type=std_logic lab=OUT}
 C {devices/iopin.sym} 2440 640 0 1 {name=p59 lab=T3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3020 80 0 1 {name=ML4A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3020 80 0 1 {name=ML4AL
 W=10
 L=20
 nf=2
@@ -695,9 +735,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3020 220 0 1 {name=MK4A
-W=100
-L=0.5
-nf=10
+W=6
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -709,8 +749,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3020 360 0 1 {name=MI4A
-W=20
-L=5
+W=2.5
+L=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -723,9 +763,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3020 500 0 1 {name=MD4A
-W=20
+W=100
 L=5
-nf=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -736,7 +776,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 80 0 0 {name=ML4B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 80 0 0 {name=ML4BL
 W=10
 L=20
 nf=2
@@ -751,9 +791,9 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3260 220 0 0 {name=MK4B
-W=100
-L=0.5
-nf=10
+W=6
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -765,8 +805,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3260 360 0 0 {name=MI4B
-W=20
-L=5
+W=2.5
+L=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -779,9 +819,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3260 500 0 0 {name=MD4B
-W=20
+W=100
 L=5
-nf=2
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -811,3 +851,155 @@ C {devices/lab_pin.sym} 3040 150 0 1 {name=l75 sig_type=std_logic lab=OUT}
 C {devices/iopin.sym} 3140 640 0 1 {name=p76 lab=T4}
 C {devices/lab_pin.sym} 3520 150 0 0 {name=l77 sig_type=std_logic lab=OUT}
 C {devices/opin.sym} 3640 150 0 0 {name=p78 lab=OUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -130 0 1 {name=ML1AU
+W=10
+L=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 -180 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 -80 0 1 {name=l201 sig_type=std_logic lab=NL1A}
+C {devices/lab_pin.sym} 980 -130 0 1 {name=l202 sig_type=std_logic lab=MR1}
+C {devices/lab_pin.sym} 860 -130 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 30 0 1 {name=l204 sig_type=std_logic lab=NL1A}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -130 0 0 {name=ML1BU
+W=10
+L=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -180 0 0 {name=l205 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 -80 0 0 {name=l206 sig_type=std_logic lab=NL1B}
+C {devices/lab_pin.sym} 1100 -130 0 0 {name=l207 sig_type=std_logic lab=MR1}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=l208 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 30 0 0 {name=l209 sig_type=std_logic lab=NL1B}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -130 0 1 {name=ML2AU
+W=10
+L=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1600 -180 0 1 {name=l210 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 -80 0 1 {name=l211 sig_type=std_logic lab=NL2A}
+C {devices/lab_pin.sym} 1680 -130 0 1 {name=l212 sig_type=std_logic lab=MR2}
+C {devices/lab_pin.sym} 1560 -130 0 1 {name=l213 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1600 30 0 1 {name=l214 sig_type=std_logic lab=NL2A}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -130 0 0 {name=ML2BU
+W=10
+L=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 -180 0 0 {name=l215 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1880 -80 0 0 {name=l216 sig_type=std_logic lab=NL2B}
+C {devices/lab_pin.sym} 1800 -130 0 0 {name=l217 sig_type=std_logic lab=MR2}
+C {devices/lab_pin.sym} 1920 -130 0 0 {name=l218 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1880 30 0 0 {name=l219 sig_type=std_logic lab=NL2B}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2320 -130 0 1 {name=ML3AU
+W=10
+L=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2300 -180 0 1 {name=l220 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2300 -80 0 1 {name=l221 sig_type=std_logic lab=NL3A}
+C {devices/lab_pin.sym} 2380 -130 0 1 {name=l222 sig_type=std_logic lab=MR3}
+C {devices/lab_pin.sym} 2260 -130 0 1 {name=l223 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2300 30 0 1 {name=l224 sig_type=std_logic lab=NL3A}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 -130 0 0 {name=ML3BU
+W=10
+L=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 -180 0 0 {name=l225 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2580 -80 0 0 {name=l226 sig_type=std_logic lab=NL3B}
+C {devices/lab_pin.sym} 2500 -130 0 0 {name=l227 sig_type=std_logic lab=MR3}
+C {devices/lab_pin.sym} 2620 -130 0 0 {name=l228 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2580 30 0 0 {name=l229 sig_type=std_logic lab=NL3B}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3020 -130 0 1 {name=ML4AU
+W=10
+L=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3000 -180 0 1 {name=l230 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3000 -80 0 1 {name=l231 sig_type=std_logic lab=NL4A}
+C {devices/lab_pin.sym} 3080 -130 0 1 {name=l232 sig_type=std_logic lab=MR4}
+C {devices/lab_pin.sym} 2960 -130 0 1 {name=l233 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3000 30 0 1 {name=l234 sig_type=std_logic lab=NL4A}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3260 -130 0 0 {name=ML4BU
+W=10
+L=20
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3280 -180 0 0 {name=l235 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3280 -80 0 0 {name=l236 sig_type=std_logic lab=NL4B}
+C {devices/lab_pin.sym} 3200 -130 0 0 {name=l237 sig_type=std_logic lab=MR4}
+C {devices/lab_pin.sym} 3320 -130 0 0 {name=l238 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3280 30 0 0 {name=l239 sig_type=std_logic lab=NL4B}

@@ -10,7 +10,7 @@ vonb    onb   0  0
 
 * bias block with every unit on; IX and IW into a pair, tails at 0.3 V
 xiref   vsup  iref  bench_iref
-xbias   vdd 0 iref vg vcp ix iw tl1 tl2 tl3 tl4 ta1 ta2 ta3 ta4 on onb on on seslog_bias
+xbias   vdd 0 iref vg vcp ix iw tl1 tl2 tl3 tl4 ta1 ta2 ta3 ta4 tf vdd on onb on on seslog_bias
 vix     ix    ixp 0
 viw     iw    iwp 0
 xpair   vdd 0 vg iwp ixp outp vdd vdd vdd vdd seslog_logcell
@@ -29,7 +29,7 @@ vta4    ta4   tail 0
 vsweep  sweep 0  -7
 bin     iin   0  I=pow(10, v(sweep))
 iac     iin   0  dc 0 ac 1
-xin     vdd 0 iin sal vcp on seslog_inmirror
+xin     vdd 0 iin sal vcp on onb seslog_inmirror
 vsal    sal   salp 0
 xlog    vdd 0 vg salp sbl outl vdd vdd vdd vdd seslog_logcell
 isbl    0     sbl 100n
@@ -37,7 +37,7 @@ voutl   outl  0  1.3
 
 * output stage, Mc into the SB of a log cell and Mout into the next stage
 vvc     vdd   vc 0.5
-xout    vdd vc fb iout vcp on seslog_outstage
+xout    vdd 0 vc fb iout vcp tf on onb on seslog_outstage
 vfb     fb    fbp 0
 xanti   vdd 0 vg saa fbp outa vdd vdd vdd vdd seslog_logcell
 isaa    0     saa 100n
