@@ -73,14 +73,17 @@ T {cascode, weak inversion up
 to 1 uA for a small VGS swing} 4250 246 0 0 0.18 0.18 {layer=8}
 T {standard-threshold power-down
 switch in series with the branch} 4250 386 0 0 0.18 0.18 {layer=8}
-T {100 nA pfet unit for the
-VG branch} 4530 106 0 0 0.18 0.18 {layer=8}
+T {400 nA into VG, four units: the
+lower impedance halves the dip that
+a supply step couples in through
+the gates of the log pairs} 4530 106 0 0 0.18 0.18 {layer=8}
 T {cascode, weak inversion up
 to 1 uA for a small VGS swing} 4530 246 0 0 0.18 0.18 {layer=8}
 T {standard-threshold power-down
 switch in series with the branch} 4530 386 0 0 0.18 0.18 {layer=8}
-T {sets VG near 0.3 V, wide so VG
-stays low at the slow corner} 4530 826 0 0 0.18 0.18 {layer=8}
+T {sets VG near 0.27 V at 400 nA,
+wide so VG stays low at the slow
+corner} 4530 826 0 0 0.18 0.18 {layer=8}
 T {pulls VG to VSS in power-down} 4810 826 0 0 0.18 0.18 {layer=8}
 T {Cascode bias} 4960 -60 0 0 0.3 0.3 {}
 T {opens the VCP diode in power-down
@@ -804,9 +807,9 @@ C {devices/lab_wire.sym} 4220 265 1 0 {name=l76 sig_type=std_logic lab=NQW}
 C {devices/lab_pin.sym} 4160 360 0 0 {name=l77 sig_type=std_logic lab=ONB}
 C {devices/opin.sym} 4220 450 0 0 {name=p78 lab=IW}
 C {sky130_fd_pr/pfet_01v8.sym} 4480 80 0 0 {name=MPG
-W=4
+W=16
 L=8
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -819,9 +822,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 4600 80 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4480 220 0 0 {name=MPGC
-W=20
+W=80
 L=0.5
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -834,7 +837,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 4600 220 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4480 360 0 0 {name=MSG
-W=1
+W=4
 L=0.5
 nf=1
 mult=1
@@ -852,9 +855,9 @@ C {devices/lab_wire.sym} 4500 125 1 0 {name=l82 sig_type=std_logic lab=NPG}
 C {devices/lab_wire.sym} 4500 265 1 0 {name=l83 sig_type=std_logic lab=NQG}
 C {devices/lab_pin.sym} 4440 360 0 0 {name=l84 sig_type=std_logic lab=ONB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 800 0 0 {name=MNG
-W=80
+W=320
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
