@@ -57,7 +57,7 @@ itself at sf and fs. The device table gives the candidate sizes.
      - pulls the follower source (VS) to VDD in power-down, so Mc and Mout are off
    * - XCC
      - cap_mim_m3_1
-     - about 5 pF
+     - 4.4 pF (47 × 47 um)
      - VC no longer carries the gate capacitance of Mc and Mout, so Cc takes its place
 
 1.2 Headroom
@@ -130,7 +130,9 @@ so a rising supply step lifted VG by 0.12 V for 4 us. VG therefore stays the nfe
 the first landing, and the floor is lowered from the OTA side instead: the self-cascode MK and the
 input MI both get a higher Vgs at the same width ratio, which lowers sc and the tail node together
 and leaves SA, SB and k alone. The degeneration diodes MD widen to W = 100 (L = 5), which gives the
-tail node 40 mV more room for this. A narrower MK also cuts the n+ drain junctions on VC, which are
+tail node 40 mV more room for this. The design settled on MK at W = 6, L = 2 and MI at W = 2.5,
+L = 10. The smaller MI also takes gate capacitance off FB, whose pole set the loop's margin at
+Iout = 10 nA (doc/notes/slice_input_area.rst). A narrower MK also cuts the n+ drain junctions on VC, which are
 the only part of VC's capacitance that returns to VSS.
 
 2.2 Cascode switch
@@ -153,20 +155,30 @@ constant, which at 10 nA is a few mV/us against the 100 mV/us of the loop.
 The macro therefore holds IOUT open until the loop has settled, and releases it at a fixed delay
 after EN:
 
-- a pfet_01v8 switch XMMU (W = 20, L = 0.5) in series in the IOUT leg, gate RUNB, which passes 1 uA
-  with a few mV of drop and leaks picoamperes when open;
-- a release timer, its own leaf seslog_start: a 12.5 nA unit of the bias tree discharges a MIM
-  capacitor TMR that power-down holds at VDD, an inverter with L = 4 (to keep its crossbar current
-  low on the slow ramp) detects the crossing, and a latch that only ONB clears holds RUN and RUNB,
-  so that a supply step near the threshold can never mute the output again;
-- a faster bias start, so that the internal settle ends well ahead of the release.
+- a pfet_01v8 switch XMMU (W = 1, L = 0.5) in series in the IOUT leg, gate RUNB, and a steering
+  switch XMMD (pfet_01v8, W = 1, L = 0.5, gate RUN) from the output cascode's drain to VSS, so that
+  Mout's current keeps flowing while the output is held and no charge is left on that node to dump
+  into IOUT at the release;
+- a release timer, its own leaf seslog_start: a 12.5 nA sink of the bias tree (four unit devices in
+  series) discharges a 1.1 pF MIM capacitor TMR that power-down holds at VDD, an inverter with L = 4
+  (to keep its crossbar current low on the slow ramp) detects the crossing, and a latch that only ONB
+  clears holds RUN and RUNB, so that a supply step near the threshold can never mute the output
+  again;
+- slow edges on the latch's outputs (L = 15 drivers into 1 pF each, RUNB falling about 0.5 us ahead
+  of RUN), which spread the switches' gate charge;
+- an nfet_01v8_lvt clamp from VDD into TMR with its gate on the bias line NG, which stops the ramp
+  near 0.2 V, under the detector's threshold. The timer's sink then never falls into triode (its
+  collapse coupled into NG and moved every tail by 1 mV, a 7 % bump at 10 nA about 60 us after the
+  release), and the released state is the only DC solution with EN high. A pfet that lifted TMR back
+  to VDD after the release cured the bump but gave the latch a second, intermediate DC solution, in
+  which the power bench read 8.8 uW
 
-The delay scales with C·Vm/I, and the inverter's threshold Vm follows VDD, so over the crossings
-(sf, 0 C, 1.62 V with low capacitance to fs, 70 C, 1.98 V with high capacitance) it spans 0.72 to
-1.35 times its typical value. The slowest internal settle measured with Cc at 5 pF is 70 us, so the
-release is aimed at 110 us at tt, which keeps it between about 80 and 150 us everywhere. The wakeup bench prints the
-output's peak over its final value (overshoot_db, limit +3 dB) at each α and at 10 nA, 100 nA and
-1 uA, and the internal settle time of VC.
+The delay scales with C·(VDD − Vm)/I, where Vm is the inverter's threshold. Over the corners and
+crossings the block bench gives 0.85 to 1.17 times its value at tt. Inside the macro the bias takes
+about 15 us to come up, so the release falls 115 to 121 us after EN at the three sign-off corners,
+behind a loop that settles in 54 to 92 us (VC within 5 mV of its final value). The wakeup bench
+prints the output's peak over its final value (overshoot_db, limit +3 dB) at each α and at 10 nA,
+100 nA and 1 uA, and the internal settle time of VC (loop_settle_us).
 
 A scratch variant with the mute on the output cascode's gate failed. The lvt cascode passed up to
 85 nA with its gate at its source at ff_hot, and the timer released at 72 to 94 us, before the loop

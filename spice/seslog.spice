@@ -12,7 +12,7 @@ xctrl     VDD VSS EN ASEL1 ASEL0 ON ONB U1 U2                          seslog_ct
 
 * bias tree
 xbias     VDD VSS IREF VG VCP IX IW TL1 TL2 TL3 TL4 TA1 TA2 TA3 TA4
-+         TF TT ON ONB U1 U2                                           seslog_bias
++         TF TT NG ON ONB U1 U2                                        seslog_bias
 
 * input mirror into the log cell
 xin       VDD VSS IIN SAL VCP ON ONB                                   seslog_inmirror
@@ -25,7 +25,7 @@ xantilog  VDD VSS VG IW FB VCO TA1 TA2 TA3 TA4                         seslog_lo
 xout      VDD VSS VCS FB IOUT VCP TF ON RUNB RUN                       seslog_outstage
 
 * release of the output after wake-up
-xstart    VDD VSS TT ON ONB RUN RUNB                                   seslog_start
+xstart    VDD VSS TT NG ON ONB RUN RUNB                                seslog_start
 
 .ends seslog_core
 

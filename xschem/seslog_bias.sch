@@ -1288,3 +1288,4 @@ C {devices/lab_pin.sym} 7430 800 0 0 {name=l454 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 7540 800 0 1 {name=l455 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} 5660 940 0 0 {name=p200 lab=TF}
 C {devices/iopin.sym} 6840 940 0 0 {name=p201 lab=TT}
+C {devices/iopin.sym} 6840 980 0 0 {name=p202 lab=NG}

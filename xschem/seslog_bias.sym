@@ -12,9 +12,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 340 80 340 {}
-L 4 -80 -20 -80 340 {}
-L 4 80 -20 80 340 {}
+L 4 -80 360 80 360 {}
+L 4 -80 -20 -80 360 {}
+L 4 80 -20 80 360 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 40 -80 40 {}
@@ -36,6 +36,7 @@ L 4 -100 260 -80 260 {}
 L 4 -100 280 -80 280 {}
 L 4 -100 300 -80 300 {}
 L 4 -100 320 -80 320 {}
+L 4 -100 340 -80 340 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=IREF dir=in}
@@ -53,10 +54,11 @@ B 5 -102.5 177.5 -97.5 182.5 {name=TA3 dir=inout}
 B 5 -102.5 197.5 -97.5 202.5 {name=TA4 dir=inout}
 B 5 -102.5 217.5 -97.5 222.5 {name=TF dir=inout}
 B 5 -102.5 237.5 -97.5 242.5 {name=TT dir=inout}
-B 5 -102.5 257.5 -97.5 262.5 {name=ON dir=in}
-B 5 -102.5 277.5 -97.5 282.5 {name=ONB dir=in}
-B 5 -102.5 297.5 -97.5 302.5 {name=U1 dir=in}
-B 5 -102.5 317.5 -97.5 322.5 {name=U2 dir=in}
+B 5 -102.5 257.5 -97.5 262.5 {name=NG dir=inout}
+B 5 -102.5 277.5 -97.5 282.5 {name=ON dir=in}
+B 5 -102.5 297.5 -97.5 302.5 {name=ONB dir=in}
+B 5 -102.5 317.5 -97.5 322.5 {name=U1 dir=in}
+B 5 -102.5 337.5 -97.5 342.5 {name=U2 dir=in}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
 T {VSS} -75 14 0 0 0.2 0.2 {}
 T {IREF} -75 34 0 0 0.2 0.2 {}
@@ -74,9 +76,10 @@ T {TA3} -75 174 0 0 0.2 0.2 {}
 T {TA4} -75 194 0 0 0.2 0.2 {}
 T {TF} -75 214 0 0 0.2 0.2 {}
 T {TT} -75 234 0 0 0.2 0.2 {}
-T {ON} -75 254 0 0 0.2 0.2 {}
-T {ONB} -75 274 0 0 0.2 0.2 {}
-T {U1} -75 294 0 0 0.2 0.2 {}
-T {U2} -75 314 0 0 0.2 0.2 {}
+T {NG} -75 254 0 0 0.2 0.2 {}
+T {ON} -75 274 0 0 0.2 0.2 {}
+T {ONB} -75 294 0 0 0.2 0.2 {}
+T {U1} -75 314 0 0 0.2 0.2 {}
+T {U2} -75 334 0 0 0.2 0.2 {}
 T {@symname} 0 -50 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 350 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 370 0 0 0.2 0.2 {hcenter=true}

@@ -116,13 +116,14 @@ N 500 890 500 920 {}
 C {devices/iopin.sym} -100 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -100 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -100 80 0 0 {name=p3 lab=TT}
+C {devices/ipin.sym} -100 100 0 0 {name=p9 lab=NG}
 C {devices/ipin.sym} -100 120 0 0 {name=p4 lab=ON}
 C {devices/ipin.sym} -100 160 0 0 {name=p5 lab=ONB}
 C {devices/opin.sym} -100 200 0 0 {name=p6 lab=RUN}
 C {devices/opin.sym} -100 240 0 0 {name=p7 lab=RUNB}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPH
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MCL
 W=1
-L=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -131,17 +132,19 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -260 0 1 {name=l90 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 -140 0 1 {name=l91 sig_type=std_logic lab=TT}
-C {devices/lab_pin.sym} 150 -200 0 0 {name=l92 sig_type=std_logic lab=RUNB}
-C {devices/lab_pin.sym} 260 -200 0 1 {name=l93 sig_type=std_logic lab=VDD}
-T {lifts TMR back to VDD once released,
-so the bias unit on TT never leaves
-saturation; its collapse into triode
-kicked NG and every tail by 1 mV} 280 -250 0 0 0.18 0.18 {layer=8}
+C {devices/lab_pin.sym} 150 -200 0 0 {name=l92 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 260 -200 0 1 {name=l93 sig_type=std_logic lab=VSS}
+T {clamps TMR near 0.25 V, under the
+detector's threshold, so the bias unit
+on TT stays saturated (its collapse
+into triode kicked NG and every tail),
+and so that the released state is the
+only DC solution with EN high} 280 -250 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MPR
 W=1
 L=0.5

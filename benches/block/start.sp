@@ -20,7 +20,7 @@ xswitch sw    on   0    0  sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.2
 
 * the reference diode draws from VDD, so the timer's own current is read apart
 vtimer  vdd   vt   0
-xdut    vt 0 tt on onb run runb seslog_start
+xdut    vt 0 tt ng on onb run runb seslog_start
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ vonb    onb   0  0
 
 * bias block with every unit on; IX and IW into a pair, tails at 0.3 V
 xiref   vsup  iref  bench_iref
-xbias   vdd 0 iref vg vcp ix iw tl1 tl2 tl3 tl4 ta1 ta2 ta3 ta4 tf vdd on onb on on seslog_bias
+xbias   vdd 0 iref vg vcp ix iw tl1 tl2 tl3 tl4 ta1 ta2 ta3 ta4 tf vdd ng on onb on on seslog_bias
 vix     ix    ixp 0
 viw     iw    iwp 0
 xpair   vdd 0 vg iwp ixp outp vdd vdd vdd vdd seslog_logcell

@@ -13,7 +13,7 @@ vsup    vsup  0  {vdd}
 von     on    0  {vdd}
 vonb    onb   0  0
 xiref   vsup  iref  bench_iref
-xbias   vdd 0 iref vg vcp ix iw tl1 tl2 tl3 tl4 ta1 ta2 ta3 ta4 vdd vdd on onb on on seslog_bias
+xbias   vdd 0 iref vg vcp ix iw tl1 tl2 tl3 tl4 ta1 ta2 ta3 ta4 vdd vdd ng on onb on on seslog_bias
 vtails  tail  0  0.3
 rix     ix    tail 1
 riw     iw    tail 1

@@ -15,7 +15,7 @@ vonb    onb   0  0
 vu1     u1    0  {u1*vdd}
 vu2     u2    0  {u2*vdd}
 xiref   vsup  iref  bench_iref
-xbias   vdd 0 iref vg vcp ix iw tl1 tl2 tl3 tl4 ta1 ta2 ta3 ta4 vdd vdd on onb u1 u2 seslog_bias
+xbias   vdd 0 iref vg vcp ix iw tl1 tl2 tl3 tl4 ta1 ta2 ta3 ta4 vdd vdd ng on onb u1 u2 seslog_bias
 vtails  tail  0  0.3
 riw     iw    tail 1
 rta1    ta1   tail 1
