@@ -12,15 +12,15 @@ set pair_nf   50
 set load_W    10
 set load_L    20
 set load_nf   2
-set casc_W    100
-set casc_L    0.5
-set casc_nf   10
-set input_W   20
-set input_L   5
+set casc_W    6
+set casc_L    2
+set casc_nf   2
+set input_W   2.5
+set input_L   10
 set input_nf  2
-set diode_W   20
+set diode_W   100
 set diode_L   5
-set diode_nf  2
+set diode_nf  10
 
 # ------------------------------------------------------------------------------
 # Placement and wiring pitches (um)
@@ -32,9 +32,11 @@ set column_gap  3.0
 set ring_margin 1.2
 set ring_gap    2.5
 set load_group  2
+set diode_per_row 4
 set bus_width   0.5
 set line_width  0.5
 set line_pitch  1.0
+set bus_pitch   0.8
 set slices      4
 
 # ------------------------------------------------------------------------------
@@ -80,31 +82,44 @@ proc port_label {name layer x y} {
     port make
 }
 
+proc net_label {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
 # ------------------------------------------------------------------------------
 # Kit devices
 # ------------------------------------------------------------------------------
 
-# One generated cell per device kind and size; fingers are wired to their nets
-# in this script, so one cell may hold the fingers of two matched devices.
-proc device_cell {type w l nf} {
+# One generated cell per device kind, size and gate contact side; fingers are
+# wired to their nets in this script, so one cell may hold the fingers of two
+# matched devices.
+proc device_cell {type w l nf contacts} {
     global device_cells
-    set key "$type $w $l $nf"
+    set key "$type $w $l $nf $contacts"
     if {![info exists device_cells($key)]} {
         set device_cells($key) [magic::gencell_makecell sky130::$type \
-            w $w l $l nf $nf guard 0]
+            w $w l $l nf $nf guard 0 \
+            topc [expr {$contacts ne "bottom"}] botc [expr {$contacts ne "top"}]]
     }
     return $device_cells($key)
 }
 
 # Geometry of a placed device, from the kit generator's rules: finger pitch
-# l + 0.29, contact strips between fingers, gate pads above and below.
-proc place_device {type w l nf cx cy {flip 0}} {
-    set cell [device_cell $type $w $l $nf]
+# l + 0.29, contact strips between fingers, gate pads above and below. With
+# pads on one side only, the generator centres the cell and not the
+# diffusion, which then sits 0.155 um off the origin (nfet), away from the pads.
+proc place_device {type w l nf cx cy {flip 0} {contacts both}} {
+    if {$contacts ne "both" && ![string match *nfet* $type]} {
+        error "one-sided gate contacts are drawn for nfets only"
+    }
+    set cell [device_cell $type $w $l $nf $contacts]
+    set y [expr {$cy + [dict get {both 0 top 0.155 bottom -0.155} $contacts]}]
     box values 0 0 0 0
     if {$flip} {
-        getcell $cell h child 0 0 parent [um $cx] [um $cy]
+        getcell $cell h child 0 0 parent [um $cx] [um $y]
     } else {
-        getcell $cell child 0 0 parent [um $cx] [um $cy]
+        getcell $cell child 0 0 parent [um $cx] [um $y]
     }
     set pad [expr {[string match *pfet* $type] ? 0.205 : 0.16}]
     return [dict create cx $cx cy $cy w $w l $l nf $nf pitch [expr {$l + 0.29}] \
@@ -207,6 +222,42 @@ proc abba {count} {
     return $order
 }
 
+# ABBA row of two separate devices: A in halves at the ends, B whole between
+proc split_row {type w l nf x0 width y} {
+    global cell_gap
+    set half_width [row_width $l [expr {$nf / 2}]]
+    set whole_width [row_width $l $nf]
+    set row [expr {2 * $half_width + $whole_width + 2 * $cell_gap}]
+    set x [expr {$x0 + ($width - $row) / 2.0}]
+    set a1 [place_device $type $w $l [expr {$nf / 2}] [expr {$x + $half_width / 2.0}] $y]
+    set x [expr {$x + $half_width + $cell_gap}]
+    set b  [place_device $type $w $l $nf [expr {$x + $whole_width / 2.0}] $y]
+    set x [expr {$x + $whole_width + $cell_gap}]
+    set a2 [place_device $type $w $l [expr {$nf / 2}] [expr {$x + $half_width / 2.0}] $y 1]
+    return [list $a1 $b $a2]
+}
+
+proc even_strips {device} {
+    set strips {}
+    for {set k 0} {$k <= [dict get $device nf]} {incr k 2} {lappend strips $k}
+    return $strips
+}
+
+proc odd_strips {device} {
+    set strips {}
+    for {set k 1} {$k <= [dict get $device nf]} {incr k 2} {lappend strips $k}
+    return $strips
+}
+
+# m1 from a strip out of the diffusion on the side without gate pads, and a
+# via to the bus there
+proc strip_exit {device k y} {
+    set x [strip_x $device $k]
+    set cy [dict get $device cy]
+    rect metal1 [expr {$x - 0.115}] [expr {min($cy, $y) - 0.16}] [expr {$x + 0.115}] [expr {max($cy, $y) + 0.16}]
+    via1 $x $y
+}
+
 # Tap ring on the box edges, drawn by the kit's own procedure. Rings that
 # share a side paint it twice, which leaves one tap line between them.
 proc tap_ring {x1 y1 x2 y2 contact diffusion} {
@@ -227,7 +278,7 @@ proc tap_metal {x y1 y2} {
 foreach kind {pair load casc input diode} {
     set ${kind}_w [expr {[set ${kind}_W] / double([set ${kind}_nf])}]
 }
-foreach {kind nf} [list casc $casc_nf input $input_nf] {
+foreach {kind nf} [list load $load_nf casc $casc_nf input $input_nf] {
     if {$nf % 2} {
         error "$kind nf must be even for its ABBA split"
     }
@@ -235,46 +286,85 @@ foreach {kind nf} [list casc $casc_nf input $input_nf] {
 if {$pair_nf % 2} {
     error "pair nf must be even: the pair fingers go in source-sharing twos"
 }
+if {(2 * $diode_nf) % $diode_per_row || $diode_per_row % 4} {
+    error "diode fingers must fill whole ABBA rows"
+}
+set diode_rows [expr {2 * $diode_nf / $diode_per_row}]
 
 proc row_width {l nf} {
     return [expr {$nf * ($l + 0.29) + 0.54}]
 }
-set casc_row  [expr {2 * [row_width $casc_L [expr {$casc_nf / 2}]] + [row_width $casc_L $casc_nf] + 2 * $cell_gap}]
-set input_row [expr {2 * [row_width $input_L [expr {$input_nf / 2}]] + [row_width $input_L $input_nf] + 2 * $cell_gap}]
-set diode_row [row_width $diode_L [expr {2 * $diode_nf}]]
+proc split_width {l nf} {
+    global cell_gap
+    return [expr {2 * [row_width $l [expr {$nf / 2}]] + [row_width $l $nf] + 2 * $cell_gap}]
+}
+set casc_row  [split_width $casc_L $casc_nf]
+set input_row [expr {2 * [row_width $input_L [expr {$input_nf / 2}]] + $cell_gap}]
+set diode_row [row_width $diode_L $diode_per_row]
 set column_width [expr {max($casc_row, $input_row, $diode_row, 9 * $line_pitch) + 1.0}]
 set pair_row  [expr {[row_width $pair_L [expr {2 * $pair_nf + 2}]] + 0.1}]
-set load_row  [expr {[row_width $load_L [expr {2 * $load_nf}]] + 0.1}]
+set load_row  [expr {max([row_width $load_L [expr {2 * $load_nf}]], [split_width $load_L $load_nf]) + 0.1}]
 set cell_width [expr {max($slices * $column_width + ($slices - 1) * $column_gap, $pair_row, $load_row)}]
 set column_start [expr {($cell_width - $slices * $column_width - ($slices - 1) * $column_gap) / 2.0}]
 
 # row half-heights with the m2 gate lines
 set casc_half  [expr {$casc_w / 2.0 + 0.7}]
-set input_half [expr {$input_w / 2.0 + 0.7}]
 set diode_half [expr {$diode_w / 2.0 + 0.5}]
 set load_half  [expr {$load_w / 2.0 + 0.6}]
 set pair_half  [expr {$pair_w / 2.0 + 0.6}]
+
+# input block: two rows, each with its gate lines beside the diffusion and
+# the strips' buses beyond them, listed from the bottom up
+set input_steps [dict create \
+    edge  [expr {$bus_width / 2.0}] \
+    pitch $bus_pitch \
+    gap   [expr {$input_w / 2.0 + 0.41}]]
+set input_lines {
+    SSB2 edge
+    SCB2 pitch
+    SA2  pitch
+    ROW2 gap
+    SB2  gap
+    SSA  pitch
+    SCA  pitch
+    SB1  pitch
+    ROW1 gap
+    SA1  gap
+    SCB1 pitch
+    SSB1 pitch
+}
 
 # ------------------------------------------------------------------------------
 # Rows from the bottom up
 # ------------------------------------------------------------------------------
 
-set y_diode [expr {$ring_margin + $diode_half}]
-set y_input [expr {$y_diode + $diode_half + $row_gap + $input_half}]
-set y_ptap  [expr {$y_input + $input_half + $ring_margin}]
+set y_diode {}
+set edge $ring_margin
+for {set r 0} {$r < $diode_rows} {incr r} {
+    lappend y_diode [expr {$edge + $diode_half}]
+    set edge [expr {$edge + 2 * $diode_half + $row_gap}]
+}
+set y_input [dict create]
+foreach {name step} $input_lines {
+    set edge [expr {$edge + [dict get $input_steps $step]}]
+    dict set y_input $name $edge
+}
+set y_ptap  [expr {$edge + [dict get $input_steps edge] + $ring_margin}]
 set y_casc  [expr {$y_ptap + $ring_margin + $casc_half}]
 set y_pring [expr {$y_casc + $casc_half + $ring_margin}]
 set y_nring [expr {$y_pring + $ring_gap}]
 
-# an n tap line under every group of load rows and under the pair keeps
-# every pfet within the latch-up distance of a tap
+# Two load rows a slice, the lower one first. An n tap line under every group
+# of load rows and under the pair keeps every pfet within the latch-up
+# distance of a tap.
 set n_taps [list $y_nring]
 set y_load {}
 set edge [expr {$y_nring + $ring_margin}]
-for {set n $slices} {$n >= 1} {incr n -1} {
-    set y_load [linsert $y_load 0 [expr {$edge + $load_half}]]
+set load_rows [expr {2 * $slices}]
+for {set r 1} {$r <= $load_rows} {incr r} {
+    lappend y_load [expr {$edge + $load_half}]
     set edge [expr {$edge + 2 * $load_half + $row_gap}]
-    if {($slices - $n + 1) % $load_group == 0 || $n == 1} {
+    if {$r % $load_group == 0 || $r == $load_rows} {
         set tap [expr {$edge - $row_gap + $ring_margin}]
         lappend n_taps $tap
         set edge [expr {$tap + $ring_margin}]
@@ -348,24 +438,26 @@ gate_to_strip $pair [expr {$fingers - 1}] $fingers
 set vg_bar [gate_bar $pair 1 1 [expr {$fingers - 2}]]
 
 # ------------------------------------------------------------------------------
-# OTA loads: one row a slice, fingers ABBA, every gate at MRn
+# OTA loads: two rows a slice, every gate at MRn
 # ------------------------------------------------------------------------------
 
+# The upper row holds MLnAU and MLnBU as one ABBA device with the VDD strips
+# shared. No strip can be shared in the lower row, so MLnAL is drawn in halves
+# at its ends and MLnBL whole between them. The gate pads of the two rows face
+# each other under one m1 slab, which the MLnBL drains tie to MRn.
 set load_fingers [expr {2 * $load_nf}]
 set load_order [abba $load_fingers]
 set loads {}
 for {set n 1} {$n <= $slices} {incr n} {
-    set y [lindex $y_load [expr {$n - 1}]]
-    set load [place_device sky130_fd_pr__pfet_01v8_lvt $load_w $load_L $load_fingers $x_mid $y]
-    lassign [bus_rows $load 3] y_vdd y_mr y_out
-    dict set load y_vdd $y_vdd
-    dict set load y_mr  $y_mr
-    dict set load y_out $y_out
-    lappend loads $load
+    set y_lower [lindex $y_load [expr {2 * ($slices - $n)}]]
+    set y_upper [lindex $y_load [expr {2 * ($slices - $n) + 1}]]
 
+    # upper row: drains NLnA and NLnB
+    set upper [place_device sky130_fd_pr__pfet_01v8_lvt $load_w $load_L $load_fingers $x_mid $y_upper]
+    lassign [bus_rows $upper 3] y_vdd y_nlb y_nla
     set vdd_strips {}
-    set out_strips {}
-    set mr_strips {}
+    set nla_strips {}
+    set nlb_strips {}
     for {set k 0} {$k <= $load_fingers} {incr k} {
         if {$k % 2} {
             lappend vdd_strips $k
@@ -373,58 +465,54 @@ for {set n 1} {$n <= $slices} {incr n} {
         }
         set f [expr {$k < $load_fingers ? $k : $k - 1}]
         if {[lindex $load_order $f] eq "A"} {
-            lappend out_strips $k
+            lappend nla_strips $k
         } else {
-            lappend mr_strips $k
+            lappend nlb_strips $k
         }
     }
     hbus $x_left $x_right $y_vdd
-    hbus 0 $cell_width $y_mr
-    hbus 0 $cell_width $y_out
-    strip_vias $load $vdd_strips $y_vdd
-    strip_vias $load $out_strips $y_out
-    strip_vias $load $mr_strips $y_mr
+    hbus 0 $cell_width $y_nlb
+    hbus 0 $cell_width $y_nla
+    strip_vias $upper $vdd_strips $y_vdd
+    strip_vias $upper $nla_strips $y_nla
+    strip_vias $upper $nlb_strips $y_nlb
     via1 $x_left $y_vdd
     via1 $x_right $y_vdd
 
-    gate_bar $load 1 0 [expr {$load_fingers - 1}]
-    lassign [pad_y $load 1] pad_bottom pad_top
-    foreach k $mr_strips {
-        set xs [strip_x $load $k]
-        rect metal1 [expr {$xs - 0.115}] [expr {$y + $load_w / 2.0 - 0.1}] [expr {$xs + 0.115}] $pad_top
+    # lower row: A drain OUT, source NLnA; B drain MRn, source NLnB
+    set lower [split_row sky130_fd_pr__pfet_01v8_lvt $load_w $load_L $load_nf 0 $cell_width $y_lower]
+    lassign $lower a1 b a2
+    lassign [bus_rows $b 4] y_nlb_low y_mr y_nla_low y_out
+    foreach y [list $y_nlb_low $y_mr $y_nla_low $y_out] {hbus 0 $cell_width $y}
+    foreach a [list $a1 $a2] {
+        strip_vias $a [even_strips $a] $y_out
+        strip_vias $a [odd_strips $a] $y_nla_low
     }
+    strip_vias $b [even_strips $b] $y_mr
+    strip_vias $b [odd_strips $b] $y_nlb_low
+
+    # gate slab between the rows
+    set bars [list [gate_bar $upper -1 0 [expr {$load_fingers - 1}]]]
+    foreach device $lower {
+        lappend bars [gate_bar $device 1 0 [expr {[dict get $device nf] - 1}]]
+    }
+    set slab_x1 [tcl::mathfunc::min {*}[lmap bar $bars {lindex $bar 0}]]
+    set slab_x2 [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 1}]]
+    lassign [pad_y $b 1] slab_y1 pad_top
+    set slab_y2 [lindex [pad_y $upper -1] 1]
+    rect metal1 $slab_x1 $slab_y1 $slab_x2 $slab_y2
+    foreach k [even_strips $b] {
+        set xs [strip_x $b $k]
+        rect metal1 [expr {$xs - 0.115}] [expr {$y_lower + $load_w / 2.0 - 0.1}] [expr {$xs + 0.115}] $pad_top
+    }
+
+    lappend loads [dict create y_vdd $y_vdd y_out $y_out y_mr $y_mr \
+        NLA [list $y_nla $y_nla_low] NLB [list $y_nlb $y_nlb_low]]
 }
 
 # ------------------------------------------------------------------------------
 # OTA slices: cascodes, inputs and diodes in a column each
 # ------------------------------------------------------------------------------
-
-# ABBA row of two separate devices: A in halves at the ends, B whole between
-proc split_row {type w l nf x0 width y} {
-    global cell_gap
-    set half_width [row_width $l [expr {$nf / 2}]]
-    set whole_width [row_width $l $nf]
-    set row [expr {2 * $half_width + $whole_width + 2 * $cell_gap}]
-    set x [expr {$x0 + ($width - $row) / 2.0}]
-    set a1 [place_device $type $w $l [expr {$nf / 2}] [expr {$x + $half_width / 2.0}] $y]
-    set x [expr {$x + $half_width + $cell_gap}]
-    set b  [place_device $type $w $l $nf [expr {$x + $whole_width / 2.0}] $y]
-    set x [expr {$x + $whole_width + $cell_gap}]
-    set a2 [place_device $type $w $l [expr {$nf / 2}] [expr {$x + $half_width / 2.0}] $y 1]
-    return [list $a1 $b $a2]
-}
-
-proc even_strips {device} {
-    set strips {}
-    for {set k 0} {$k <= [dict get $device nf]} {incr k 2} {lappend strips $k}
-    return $strips
-}
-
-proc odd_strips {device} {
-    set strips {}
-    for {set k 1} {$k <= [dict get $device nf]} {incr k 2} {lappend strips $k}
-    return $strips
-}
 
 # Drains on the even strips, sources on the odd ones; A gates go up to the
 # SA line above the row, B gates down to the SB line below it.
@@ -455,8 +543,13 @@ proc wire_split_row {devices x0 x1 drain_a source_a drain_b source_b} {
     return $rows
 }
 
-set diode_fingers [expr {2 * $diode_nf}]
-set diode_order [abba $diode_fingers]
+proc input_y {args} {
+    global y_input
+    return [lmap net $args {dict get $y_input $net}]
+}
+
+set diode_order [abba $diode_per_row]
+set nfet sky130_fd_pr__nfet_01v8_lvt
 set y_bottom -1.5
 
 for {set n 1} {$n <= $slices} {incr n} {
@@ -471,38 +564,64 @@ for {set n 1} {$n <= $slices} {incr n} {
     }
 
     # self-cascodes: A drain OUT, source SCnA; B drain MRn, source SCnB
-    set casc [split_row sky130_fd_pr__nfet_01v8_lvt $casc_w $casc_L $casc_nf $x0 $column_width $y_casc]
+    set casc [split_row $nfet $casc_w $casc_L $casc_nf $x0 $column_width $y_casc]
     set casc_rows [wire_split_row $casc $x0 $x1 OUT SCA MR SCB]
 
-    # inputs: A drain SCnA, source SSnA; B drain SCnB, source SSnB
-    set input [split_row sky130_fd_pr__nfet_01v8_lvt $input_w $input_L $input_nf $x0 $column_width $y_input]
-    set input_rows [wire_split_row $input $x0 $x1 SCA SSA SCB SSB]
-
-    # diodes: one row ABBA, tail Tn on the odd strips, each gate on its drain
-    set diode [place_device sky130_fd_pr__nfet_01v8_lvt $diode_w $diode_L $diode_fingers $xc $y_diode]
-    lassign [bus_rows $diode 3] y_ssb y_t y_ssa
-    set diode_rows [dict create SSA $y_ssa SSB $y_ssb T $y_t]
-    foreach y [list $y_ssa $y_ssb $y_t] {hbus $x0 $x1 $y}
-    strip_vias $diode [odd_strips $diode] $y_t
-    for {set k 0} {$k <= $diode_fingers} {incr k 2} {
-        set f [expr {$k < $diode_fingers ? $k : $k - 1}]
-        via1 [strip_x $diode $k] [expr {[lindex $diode_order $f] eq "A" ? $y_ssa : $y_ssb}]
+    # Inputs in two rows, A B over B A: A drain SCnA, source SSnA; B drain
+    # SCnB, source SSnB. The fingers are too narrow for buses over the
+    # diffusion, so each cell has its gate pads on one side only and its
+    # strips leave on the other side.
+    set half [expr {$input_nf / 2}]
+    set offset [expr {([row_width $input_L $half] + $cell_gap) / 2.0}]
+    set y1 [dict get $y_input ROW1]
+    set y2 [dict get $y_input ROW2]
+    set a1 [place_device $nfet $input_w $input_L $half [expr {$xc - $offset}] $y1 0 top]
+    set b1 [place_device $nfet $input_w $input_L $half [expr {$xc + $offset}] $y1 0 bottom]
+    set b2 [place_device $nfet $input_w $input_L $half [expr {$xc - $offset}] $y2 0 top]
+    set a2 [place_device $nfet $input_w $input_L $half [expr {$xc + $offset}] $y2 0 bottom]
+    foreach {device side} [list $a1 1 $b1 -1 $b2 1 $a2 -1] {
+        set bar [gate_bar $device $side 0 [expr {$half - 1}]]
+        bar_via [dict get $device cx] $bar $side
+        bar_line $x0 $x1 $bar $side
     }
-    for {set f 0} {$f < $diode_fingers} {incr f} {
-        gate_to_strip $diode $f [expr {$f % 2 ? $f + 1 : $f}]
+    foreach net {SSB2 SCB2 SSA SCA SCB1 SSB1} {
+        hbus $x0 $x1 [dict get $y_input $net]
+    }
+    foreach {device drain source} [list $a1 SCA SSA $a2 SCA SSA $b1 SCB1 SSB1 $b2 SCB2 SSB2] {
+        foreach k [even_strips $device] {strip_exit $device $k [dict get $y_input $drain]}
+        foreach k [odd_strips $device] {strip_exit $device $k [dict get $y_input $source]}
+    }
+
+    # diodes: rows of ABBA, tail Tn on the odd strips, each gate on its drain
+    set diode_points [dict create SSA {} SSB {} T {}]
+    foreach y $y_diode {
+        set diode [place_device $nfet $diode_w $diode_L $diode_per_row $xc $y]
+        lassign [bus_rows $diode 3] y_ssb y_t y_ssa
+        foreach net {SSA SSB T} bus [list $y_ssa $y_ssb $y_t] {
+            hbus $x0 $x1 $bus
+            dict lappend diode_points $net $bus
+        }
+        strip_vias $diode [odd_strips $diode] $y_t
+        for {set k 0} {$k <= $diode_per_row} {incr k 2} {
+            set f [expr {$k < $diode_per_row ? $k : $k - 1}]
+            via1 [strip_x $diode $k] [expr {[lindex $diode_order $f] eq "A" ? $y_ssa : $y_ssb}]
+        }
+        for {set f 0} {$f < $diode_per_row} {incr f} {
+            gate_to_strip $diode $f [expr {$f % 2 ? $f + 1 : $f}]
+        }
     }
 
     # vertical m3 lines of the column
     set load [lindex $loads [expr {$n - 1}]]
     set net_points [dict create \
-        SA  [list $y_pair_sa [dict get $casc_rows SA] [dict get $input_rows SA]] \
-        SB  [list $y_pair_sb [dict get $casc_rows SB] [dict get $input_rows SB]] \
+        SA  [list $y_pair_sa [dict get $casc_rows SA] {*}[input_y SA1 SA2]] \
+        SB  [list $y_pair_sb [dict get $casc_rows SB] {*}[input_y SB1 SB2]] \
         MR  [list [dict get $load y_mr] [dict get $casc_rows MR]] \
-        SCA [list [dict get $casc_rows SCA] [dict get $input_rows SCA]] \
-        SCB [list [dict get $casc_rows SCB] [dict get $input_rows SCB]] \
-        SSA [list [dict get $input_rows SSA] [dict get $diode_rows SSA]] \
-        SSB [list [dict get $input_rows SSB] [dict get $diode_rows SSB]] \
-        T   [list [dict get $diode_rows T]]]
+        SCA [list [dict get $casc_rows SCA] {*}[input_y SCA]] \
+        SCB [list [dict get $casc_rows SCB] {*}[input_y SCB1 SCB2]] \
+        SSA [list {*}[input_y SSA] {*}[dict get $diode_points SSA]] \
+        SSB [list {*}[input_y SSB1 SSB2] {*}[dict get $diode_points SSB]] \
+        T   [dict get $diode_points T]]
     set out_points [list [dict get $casc_rows OUT]]
     foreach other $loads {lappend out_points [dict get $other y_out]}
     dict set net_points OUT $out_points
@@ -514,6 +633,22 @@ for {set n 1} {$n <= $slices} {incr n} {
         set high [tcl::mathfunc::max {*}$points]
         if {$net eq "T"} {set low $y_bottom}
         vline $x [expr {$low - 0.2}] [expr {$high + 0.2}]
+    }
+
+    # m3 jumpers from the upper to the lower load row, where the column has
+    # no line of its own over the loads
+    foreach net {NLA NLB} over {SCA SCB} {
+        set x [dict get $lines $over]
+        set points [dict get $load $net]
+        foreach y $points {via2 $x $y}
+        vline $x [expr {[tcl::mathfunc::min {*}$points] - 0.2}] [expr {[tcl::mathfunc::max {*}$points] + 0.2}]
+        net_label NL$n[string index $net 2] metal3 $x [lindex $points 0]
+    }
+
+    # internal net names for probes
+    foreach net {MR SCA SCB} name [list MR$n SC${n}A SC${n}B] {
+        set points [dict get $net_points $net]
+        net_label $name metal3 [dict get $lines $net] [lindex $points end]
     }
     port_label T$n metal3 [dict get $lines T] [expr {$y_bottom + 0.3}]
 }
