@@ -45,7 +45,9 @@ crossings: netlists $(PYTHON_DEPS)
 test: netlists $(PYTHON_DEPS)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# every configuration in signoff/, the drawn log cell first
 signoff: netlists $(PYTHON_DEPS)
+	signoff run signoff/seslog_logcell.toml
 	signoff run signoff/seslog.toml
 
 pending:
