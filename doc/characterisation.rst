@@ -4,8 +4,9 @@ Seslog block characterisation
 
 The log pair and one OTA slice were characterised before the rest of the macro was sized. Both
 benches are in benches/block/ and run at one corner with
-``signoff sim signoff/seslog.toml pair --corner CORNER`` (and ``slice``). All figures are from the
-schematic.
+``signoff sim signoff/seslog.toml pair --corner CORNER`` (and ``slice``). The pair figures are from
+the pair bench's own devices. The slice figures are from the drawn log cell's extracted netlist, with
+the slice as it now stands (stacked loads, MK W = 6 L = 2, MI W = 2.5 L = 10, MD W = 100 L = 5).
 
 1. Log pair source slope
 ========================
@@ -72,17 +73,17 @@ for zero output current.
      - Linear range (mV)
      - Offset (mV)
    * - tt
-     - 2.77
-     - 129
-     - 0.57
+     - 2.98
+     - 139
+     - 0.29
    * - ss_cold
-     - 2.86
-     - 120
-     - -0.69
+     - 3.08
+     - 130
+     - -0.44
    * - ff_hot
-     - 2.69
-     - 144
-     - 2.67
+     - 2.88
+     - 154
+     - 1.64
 
 The offset is systematic. It comes from the different drain voltages of the load mirror's two sides
 with the output held at 1.2 V, and it is common to both OTAs of the macro at alpha 1.

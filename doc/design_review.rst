@@ -56,7 +56,7 @@ The findings are listed in the order they were raised.
      - medium
      - The crossings are ff 70 C 1.62 V, ss 0 C 1.98 V, ss with low passives and ff with high
        passives.
-     - not run yet; open item crossings in signoff/pending
+     - ``make crossings``, recorded in doc/crossings_table.rst with sf and fs added
    * - R6
      - A pfet_01v8 OTA load left no headroom at ss_cold and 1.62 V, so the OTA had no gain.
      - high
@@ -104,3 +104,153 @@ The findings are listed in the order they were raised.
      - The doublet is counted, the slices keep it the same at every alpha, and Cc was cut to 2 pF.
      - row bandwidth at ss_cold (27.6 kHz); the ac bench at tt and ff_hot for the datasheet
        (26.3 and 24.6 kHz)
+
+2. Review of the first landing
+==============================
+
+The first landing met every row on the schematic. Its netlists, benches and waveforms were then read
+at the three corners, and further runs were made outside CI at the kit's sf and fs cards, at both
+ends of the stated IOUT load range, through wake-up and through a supply step. The table holds each
+finding with its failing case on the first landing, the repair, and the run that now covers it.
+Figures in the last column are from ``signoff run signoff/seslog.toml`` with the log cell extracted
+(doc/datasheet.rst gives every corner), or from the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The VC window closed at the skew cards. sf, 0 C, 1.62 V, alpha 1, 1 uA: −1.50 dB with 10 mV
+       across the log OTA's self-cascode. fs, 70 C, 1.98 V, alpha 1, 10 nA: +1.25 dB with VC 0.141 V
+       under VDD.
+     - high
+     - Mc and Mout are pfet_01v8 driven through an nfet_01v8_lvt source follower, and the OTA floor
+       is lowered by narrower self-cascode and input devices (doc/architecture.rst, 1 and 2.1).
+     - rows vc_top_margin (0.307 V worst, ff_hot) and vc_floor_margin (0.230 V worst, ss_cold);
+       doc/crossings_table.rst for sf and fs
+   * - A2
+     - Mc and Mout ran at VSD ≈ VDsat at 1 uA, and IOUT at VDD − 0.5 V cost −0.43 dB at ff_hot.
+       No bench tried either end of the load range.
+     - medium
+     - The output cascode bias comes from a longer diode (XMCP, L = 10), which gives Mc and Mout
+       VSD − VDsat of 0.2 V or more at 1 uA.
+     - row load_range (benches/load.sp, IOUT held at 0.2 V and VDD − 0.5 V): −0.32 to +0.87 dB
+   * - A3
+     - Every wake-up peaked 6 to 32 dB over the final value (+22.8 dB at tt, alpha 1/2, 100 nA).
+     - high
+     - IOUT is held open by a series switch, with Mout's current steered to VSS, until a release
+       timer (seslog_start) fires 115 to 121 us after EN.
+     - row wakeup_overshoot (+2.48 dB worst, ff_hot); row wakeup (121 us worst)
+   * - A4
+     - A 180 mV supply step in 1 us moved Iout by −3.8 and +3.1 dB at tt, with VG dipping 119 mV.
+     - medium
+     - VG runs at four times its current, which halves the dip. The Iout deviation is set mostly
+       by the loop's response to the disturbance of all four pair sources and is not mended.
+     - benches/supply.sp at tt (datasheet); open item supply_step in signoff/pending
+   * - A5
+     - The OTA loads, inputs and diodes were single-finger devices, which cannot be drawn
+       common-centroid.
+     - medium
+     - Every matched pair of the log cell has two or more fingers a side.
+     - LVS of the drawn cell (signoff/seslog_logcell.toml)
+   * - A6
+     - VCPO crept back 13 mV low for 400 us after wake-up at ff_hot through an nfet pass device.
+     - low
+     - VCPO is passed by a transmission gate.
+     - rows wakeup and function
+   * - A7
+     - Conformance was +0.77 dB at tt and +0.91 dB at ss, 0 C, 1.98 V, with the exponent −1.7 to
+       −2.2 %.
+     - medium
+     - Stacked OTA loads halve the slices' output conductance. Nine sets of self-cascode and input
+       sizes were tried (doc/notes/conformance_attempts.rst). The exponent is now −0.9 to −1.4 %,
+       and the conformance worst case is +0.87 dB at ss_cold, which misses the 0.7 dB aim.
+     - row conformance; stretch row conformance_tight (+0.76 dB at tt, missed); open item
+       conformance_margin
+   * - B1
+     - With EN held low the wakeup post printed settle_us = 0, and a unit test asserted it.
+     - high
+     - The post checks that each record starts from the power-down level and ends within 1 dB of
+       Iw·(Iin/Ix)^alpha.
+     - tests/test_measure.py and tests/test_post.py (dead output, output held in power-down,
+       output stuck 2.3 dB high, record not starting from power-down)
+   * - B2
+     - The transients ran with the trapezoidal rule, which rang ±3.5 nA on 100 nA.
+     - low
+     - ``method=gear`` in the configuration's [spice] options, for every run.
+     - every transient row
+   * - B3
+     - benches/loop.sp copied the six instances of the top level.
+     - medium
+     - The top level is a core with both sides of VC as ports and a wrapper that joins them. The
+       loop bench instantiates the core, and the harness is written once in benches/fixture.spice.
+     - row loop_stability (47.1 degrees worst, ff_hot, Iout = 10 nA)
+   * - B4
+     - ``make transfer`` and ``make check`` failed without scipy installed.
+     - high
+     - The build makes its own virtual environment under build/ with pinned packages.
+     - .ci/run in a fresh clone with an empty HOME and a bare Python
+
+3. Review of the revised plan
+=============================
+
+The revised plan (doc/architecture.rst) was reviewed before the design by a reviewer who had only
+the specification, the plan and the scratch figures. The table holds the faults it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A lower VG raised the log pair's source slope, and conformance reached +1.05 dB at ss_cold.
+     - high
+     - VG keeps its diode, and the floor is lowered from the OTA side.
+     - row conformance (+0.87 dB worst, ss_cold)
+   * - P2
+     - The follower stage with the lower VG made the supply step −5.7/+9.4 dB at tt.
+     - medium
+     - VG keeps its diode at four times its current.
+     - benches/supply.sp (−6.6/+6.1 dB at tt, not mended)
+   * - P3
+     - The plan called the follower's 350 kOhm a lower VG impedance than the old diode's.
+     - low
+     - Text corrected; the follower VG was dropped.
+     - none needed
+   * - P4
+     - The VG follower's size was written as W/L = 320, which closes the VC floor at sf, 0 C.
+     - medium
+     - Dropped with the follower VG.
+     - none needed
+   * - P5
+     - With Cc at 5 pF the margin at Iout = 10 nA and the 30 nA bandwidth could not both reach their
+       targets.
+     - medium
+     - Smaller slice inputs take capacitance off FB, and Cc is 4.4 pF. The bandwidth target of
+       25 kHz is still missed.
+     - rows loop_stability (47.1 degrees) and bandwidth (22.6 kHz at ss_cold)
+   * - P6
+     - An inverter threshold set the release delay, spreading it 93 to 176 us over the crossings.
+     - low
+     - The delay was measured at 0.85 to 1.17 times its tt value on the block bench, and aimed at
+       115 us at tt.
+     - benches/block/start.sp; row wakeup
+   * - P7
+     - No hysteresis on the slow TMR ramp, so a supply step could mute the output again.
+     - low
+     - A latch that only ONB clears holds RUN and RUNB.
+     - benches/block/start.sp (second EN edge)
+   * - P8
+     - The scratch configurations ran transients with the trapezoidal rule.
+     - low
+     - Every scratch configuration carries the gear option.
+     - doc/notes/scratch_gear.rst
