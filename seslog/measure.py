@@ -262,6 +262,18 @@ def bandwidth_hz(freq, magnitude, reference=None):
 #  Settling
 # -----------------------------------------------------------------------------
 
+def _record(time, value, t_start):
+    """Checked time record, start time inside it, and the final-value window."""
+    time, value = _pair("time", time, "value", value, minimum=2)
+    _increasing("time", time)
+    t_start = _scalar("t_start", t_start)
+    if not time[0] <= t_start <= time[-1]:
+        raise ValueError(f"t_start {t_start:g} s lies outside the record "
+                         f"({time[0]:g} s to {time[-1]:g} s)")
+    tail = time >= time[-1] - FINAL_WINDOW * (time[-1] - time[0])
+    return time, value, t_start, tail
+
+
 def settle_time(time, value, t_start, tolerance_db=1.0, final=None):
     """Time from t_start to the last sample outside +-tolerance_db of final.
 
@@ -269,15 +281,8 @@ def settle_time(time, value, t_start, tolerance_db=1.0, final=None):
     sample that is not positive counts as outside. Returns 0.0 when no sample
     from t_start on is outside.
     """
-    time, value = _pair("time", time, "value", value, minimum=2)
-    _increasing("time", time)
-    t_start = _scalar("t_start", t_start)
+    time, value, t_start, tail = _record(time, value, t_start)
     tolerance_db = _scalar("tolerance_db", tolerance_db, positive=True)
-    if not time[0] <= t_start <= time[-1]:
-        raise ValueError(f"t_start {t_start:g} s lies outside the record "
-                         f"({time[0]:g} s to {time[-1]:g} s)")
-
-    tail = time >= time[-1] - FINAL_WINDOW * (time[-1] - time[0])
     if final is None:
         final = float(value[tail].mean())
     else:
@@ -288,10 +293,15 @@ def settle_time(time, value, t_start, tolerance_db=1.0, final=None):
     # band check
     ratio = np.where(value > 0, value / final, 1.0)
     outside = (value <= 0) | (np.abs(20 * np.log10(ratio)) > tolerance_db)
+    return _last_outside(time, value, outside, tail, t_start, f"+-{tolerance_db:g} dB of {final:g}")
+
+
+def _last_outside(time, value, outside, tail, t_start, band_text):
+    """Time from t_start to the last sample outside the band; the tail must be inside."""
     if (outside & tail).any():
         index = int(np.nonzero(outside & tail)[0][-1])
         raise ValueError(f"not settled by the end of the record: value {value[index]:g} "
-                         f"at {time[index]:g} s is outside +-{tolerance_db:g} dB of {final:g}")
+                         f"at {time[index]:g} s is outside {band_text}")
 
     late = np.nonzero(outside & (time >= t_start))[0]
     if late.size == 0:
@@ -306,26 +316,11 @@ def band_settle_time(time, value, t_start, band):
     last FINAL_WINDOW of the record. Returns 0.0 when no sample from t_start on
     is outside.
     """
-    time, value = _pair("time", time, "value", value, minimum=2)
-    _increasing("time", time)
-    t_start = _scalar("t_start", t_start)
+    time, value, t_start, tail = _record(time, value, t_start)
     band = _scalar("band", band, positive=True)
-    if not time[0] <= t_start <= time[-1]:
-        raise ValueError(f"t_start {t_start:g} s lies outside the record "
-                         f"({time[0]:g} s to {time[-1]:g} s)")
-
-    tail = time >= time[-1] - FINAL_WINDOW * (time[-1] - time[0])
     final = float(value[tail].mean())
     outside = np.abs(value - final) > band
-    if (outside & tail).any():
-        index = int(np.nonzero(outside & tail)[0][-1])
-        raise ValueError(f"not settled by the end of the record: value {value[index]:g} "
-                         f"at {time[index]:g} s is outside +-{band:g} of {final:g}")
-
-    late = np.nonzero(outside & (time >= t_start))[0]
-    if late.size == 0:
-        return 0.0
-    return float(time[late[-1]] - t_start)
+    return _last_outside(time, value, outside, tail, t_start, f"+-{band:g} of {final:g}")
 
 
 def check_moved(time, value, t_start, minimum):
@@ -354,12 +349,7 @@ def final_value(time, value):
 
 def overshoot_db(time, value, t_start):
     """Highest sample from t_start on over the final value, in dB."""
-    time, value = _pair("time", time, "value", value, minimum=2)
-    _increasing("time", time)
-    t_start = _scalar("t_start", t_start)
-    if not time[0] <= t_start <= time[-1]:
-        raise ValueError(f"t_start {t_start:g} s lies outside the record "
-                         f"({time[0]:g} s to {time[-1]:g} s)")
+    time, value, t_start, _ = _record(time, value, t_start)
     final = final_value(time, value)
     if final <= 0:
         raise ValueError(f"final value {final:g} is not positive")
