@@ -3,76 +3,19 @@ Seslog corner crossings
 =========================
 
 The specification's ranges allow corners that the sign-off run does not hold, so the shortest
-benches of the macro were run once outside CI at four crossings: ff at 70 C and 1.62 V, ss at 0 C
-and 1.98 V, ss with low resistors and capacitors, and ff with high ones. The first two ran with
-``signoff sim signoff/seslog.toml BENCH --corner CORNER --at vdd=VOLTS``. The passive crossings ran
-through a scratch copy of the configuration with two extra corners, kept under build/ and not in
-the tree. All figures are from the schematic.
+benches of the macro are run outside CI at six crossings. Four come from the ranges themselves:
+ff at 70 C and 1.62 V, ss at 0 C and 1.98 V, ss with low resistors and capacitors, and ff with high
+ones. The other two are the kit's skew cards, sf at 0 C and 1.62 V and fs at 70 C and 1.98 V, which
+move pfet_01v8_lvt further than ss and ff and set the edges of the VC window and of the release
+timer.
 
-1. Results
-==========
+``make crossings`` writes a scratch copy of signoff/seslog.toml with the six crossings as extra
+corners under build/crossings/, runs the transfer, load, function, loop, ac, wakeup and powerdown
+benches at each of them with ``signoff sim``, and rewrites doc/crossings_table.rst from the figures
+the benches print. The log cell is simulated from its extracted layout there too. The table marks
+each figure outside its limit, and any run that failed, and it is committed as written.
 
-The table lists the worst figure of each bench at each crossing. Every figure meets its row.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ff 70 C 1.62 V
-     - ss 0 C 1.98 V
-     - ss, low R and C
-     - ff, high R and C
-     - Limit
-   * - conformance (dB)
-     - −0.40 to +0.64
-     - −0.13 to +0.91
-     - −0.26 to +0.76
-     - −0.30 to +0.75
-     - ±1
-   * - exponent error (%)
-     - −2.16
-     - −2.08
-     - −2.07
-     - −2.20
-     - ±5
-   * - function error (dB)
-     - −0.47 to +0.64
-     - −0.38 to +0.90
-     -
-     -
-     - ±1
-   * - phase margin (degrees)
-     - 52.9
-     - 54.1
-     - 51.4
-     - 55.8
-     - ≥ 45
-   * - bandwidth at 30 nA (kHz)
-     - 24.4
-     - 28.1
-     - 30.6
-     - 22.1
-     - ≥ 20 at ss_cold
-   * - wake-up (µs)
-     - 60
-     - 60
-     -
-     -
-     - ≤ 200
-   * - power-down current (nA)
-     - 1.12
-     - 0.27
-     -
-     -
-     - ≤ 50
-   * - OTA tail node, lowest (V)
-     - 0.238
-     - 0.306
-     - 0.262
-     - 0.281
-     -
-
-ss at 0 C and 1.98 V is the closest crossing, with +0.91 dB at 10 nA. The higher supply lifts the
-log pair's sources through the body effect, which raises the source slope k at the low end of the
-range. This case is kept here as a recorded result. It is not a sign-off row, because the locked
-corners do not include it.
+The crossing that comes closest is ss at 0 C and 1.98 V. The higher supply lifts the log pair's
+sources through the body effect, which raises the source slope k at the low end of the range, and
+conformance at 10 nA rises by about 0.14 dB over ss_cold. That case is held in signoff/pending
+while it misses the conformance row, because the locked corners do not include it.
