@@ -69,7 +69,7 @@ C {devices/iopin.sym} -100 0 0 1 {name=p1 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 220 80 0 1 {name=MM1
 W=20
 L=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,7 +83,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 220 0 1 {name=MC1
 W=20
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8.sym} 460 80 0 0 {name=MM2
 W=20
 L=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -111,7 +111,7 @@ spiceprefix=X
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 220 0 0 {name=MC2
 W=20
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
