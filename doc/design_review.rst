@@ -162,7 +162,8 @@ Figures in the last column are from ``signoff run signoff/seslog.toml`` with the
      - VCPO crept back 13 mV low for 400 us after wake-up at ff_hot through an nfet pass device.
      - low
      - VCPO is passed by a transmission gate.
-     - rows wakeup and function
+     - rows wakeup and function; VCPO within 0.004 mV of VCP 10 us after EN at ff_hot (wake-up
+       deck with node traces, run once outside CI)
    * - A7
      - Conformance was +0.77 dB at tt and +0.91 dB at ss, 0 C, 1.98 V, with the exponent −1.7 to
        −2.2 %.
