@@ -192,9 +192,12 @@ of four 1000 um pfets in wells at VDD, dipped 119 mV. In a scratch variant with 
 current the dip halved and the Iout deviation fell only to −3.0/+2.7 dB. The rest comes from VC,
 which followed VDD by 163 of 180 mV, because Cc (2 pF to VDD) shares VC with about 0.2 pF of OTA drain
 junctions to VSS. The first follower stage made the step worse (−5.7/+9.4 dB with the lower VG, −7.7/+6.1 dB with the
-old one, scratch). The narrower MK of 2.1 cuts VC's capacitance to VSS, VG keeps its diode and may
-take four times its current, and the step is measured again on the final circuit. The datasheet
-reports the step and the supply rejection at 1, 10 and 100 kHz from .ac, whatever they come to.
+old one, scratch). The narrower MK of 2.1 cuts VC's capacitance to VSS, and VG keeps its diode at four times its
+current, which halves its dip (124 to 63 mV). On the final circuit with the log cell extracted the
+step still moves Iout by −6.8 and +6.3 dB at tt. The trace shows why: the step moves all four pair
+sources through their wells, they recover at rates set by their own currents and capacitances, and
+the loop answers the differential error that this leaves for about 10 us. That part is not mended
+and stands open. The datasheet reports the step and the supply rejection at 1, 10 and 100 kHz.
 
 5. Conformance
 ==============

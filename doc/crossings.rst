@@ -17,5 +17,7 @@ each figure outside its limit, and any run that failed, and it is committed as w
 
 The crossing that comes closest is ss at 0 C and 1.98 V. The higher supply lifts the log pair's
 sources through the body effect, which raises the source slope k at the low end of the range, and
-conformance at 10 nA rises by about 0.14 dB over ss_cold. That case is held in signoff/pending
-while it misses the conformance row, because the locked corners do not include it.
+conformance at 10 nA rises by about 0.14 dB over ss_cold, to +1.01 dB, just over the row. That
+case is held in signoff/pending while it misses the row, because the locked corners do not include
+it. The thinnest margins elsewhere are VC over the OTA floor at sf (0.117 V against 0.1 V) and VDD − VC
+at fs (0.226 V against 0.2 V), which the output stage trades against each other.
