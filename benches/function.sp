@@ -40,7 +40,9 @@ xdut    vdd 0 iin iref iout en a1 a0 seslog
 
 .control
 set num_threads=1
-tran 0.5u 1505.000u
+* at most 0.1 us a step: with longer steps the solver can jump the release latch
+* from one of its stable states to the other
+tran 0.5u 1505.000u 0 0.1u
 let iout = i(vsense)
 
 * settled points, each averaged over the last 10 us of its step

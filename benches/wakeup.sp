@@ -25,7 +25,8 @@ foreach code 0 1 2
   foreach level 10n 100n 1u
     alterparam iinput=$level
     reset
-    tran 0.2u 400u
+    * at most 0.1 us a step, so the solver never jumps the release latch
+    tran 0.2u 400u 0 0.1u
     let iout = i(vsense)
     let vc = v(xdut.vc)
     wrdata wakeup_asel{$code}_{$level}.txt iout vc

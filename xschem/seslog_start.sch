@@ -39,6 +39,8 @@ T {Estimated wire loads} 100 700 0 0 0.3 0.3 {}
 T {Remove these once the cell layout is drawn.} 100 734 0 0 0.18 0.18 {layer=8}
 T {wire load estimate} 240 840 0 0 0.18 0.18 {layer=8}
 T {wire load estimate} 540 840 0 0 0.18 0.18 {layer=8}
+T {latch nodes, wire load estimate; without them a
+long time step let the transient jump the latch} 840 840 0 0 0.18 0.18 {layer=8}
 N 220 -230 220 -260 {}
 N 220 -170 220 -140 {}
 N 180 -200 150 -200 {}
@@ -113,6 +115,10 @@ N 200 830 200 800 {}
 N 200 890 200 920 {}
 N 500 830 500 800 {}
 N 500 890 500 920 {}
+N 800 830 800 800 {}
+N 800 890 800 920 {}
+N 1100 830 1100 800 {}
+N 1100 890 1100 920 {}
 C {devices/iopin.sym} -100 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -100 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -100 80 0 0 {name=p3 lab=TT}
@@ -453,3 +459,17 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 500 800 0 1 {name=l69 sig_type=std_logic lab=RUNB}
 C {devices/lab_pin.sym} 500 920 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 800 860 0 0 {name=CRUNI
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 800 0 1 {name=l94 sig_type=std_logic lab=RUNI}
+C {devices/lab_pin.sym} 800 920 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1100 860 0 0 {name=CRUNBI
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1100 800 0 1 {name=l96 sig_type=std_logic lab=RUNBI}
+C {devices/lab_pin.sym} 1100 920 0 1 {name=l97 sig_type=std_logic lab=VSS}

@@ -157,4 +157,6 @@ XMRN RUN RUNB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.121
 XCR RUN VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 CTT TT VSS 10f
 CRUNB RUNB VSS 20f
+CRUNI RUNI VSS 10f m=1
+CRUNBI RUNBI VSS 10f m=1
 .ends
