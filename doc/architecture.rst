@@ -176,7 +176,7 @@ after EN:
 The delay scales with C·(VDD − Vm)/I, where Vm is the inverter's threshold. Over the corners and
 crossings the block bench gives 0.85 to 1.17 times its value at tt. Inside the macro the bias takes
 about 15 us to come up, so the release falls 115 to 121 us after EN at the three sign-off corners,
-behind a loop that settles in 54 to 92 us (VC within 5 mV of its final value). The wakeup bench
+behind a loop that settles in 58 to 93 us (VC within 5 mV of its final value). The wakeup bench
 prints the output's peak over its final value (overshoot_db, limit +3 dB) at each α and at 10 nA,
 100 nA and 1 uA, and the internal settle time of VC (loop_settle_us).
 

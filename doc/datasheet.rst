@@ -144,9 +144,9 @@ Verilog-A model row compares the model with these transistors.
      - 115.9
      - ≤ 200
    * - output peak after EN over final, 27 cases (dB)
-     - +1.34
-     - +0.31
-     - +2.48
+     - +1.45
+     - +0.35
+     - +2.41
      - ≤ +3
    * - power-down supply current (nA)
      - 1.14
@@ -178,7 +178,7 @@ the ends of the range, and doc/notes/conformance_attempts.rst records the attemp
 =====================
 
 After EN rises the bias comes up in about 15 µs and the antilog loop settles behind the held
-output within 54 to 94 µs. The release timer then connects IOUT, and the record stays within 0.3 %
+output within 58 to 93 µs. The release timer then connects IOUT, and the record stays within 0.3 %
 of its final value after the release. The release delay of the timer alone (benches/block/start.sp)
 is 99 µs at tt and moves by 0.85 to 1.17 times over the corners and crossings.
 

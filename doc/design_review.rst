@@ -145,7 +145,7 @@ Figures in the last column are from ``signoff run signoff/seslog.toml`` with the
      - high
      - IOUT is held open by a series switch, with Mout's current steered to VSS, until a release
        timer (seslog_start) fires 115 to 121 us after EN.
-     - row wakeup_overshoot (+2.48 dB worst, ff_hot); row wakeup (121 us worst)
+     - row wakeup_overshoot (+2.41 dB worst, ff_hot); row wakeup (121 us worst)
    * - A4
      - A 180 mV supply step in 1 us moved Iout by −3.8 and +3.1 dB at tt, with VG dipping 119 mV.
      - medium

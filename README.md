@@ -61,7 +61,7 @@ offset row. Both runs end SIGNOFF PASS.
 | vc_top_margin, VDD − VC at 10 nA (own row) | ≥ 0.2 V | 0.307 V | ff_hot | extracted log cell |
 | vc_floor_margin, VC over the OTA floor at 1 µA (own row) | ≥ 0.1 V | 0.230 V | ss_cold | extracted log cell |
 | load_range, IOUT at 0.2 V and VDD − 0.5 V (own row) | ±1 dB | +0.87 dB | ss_cold | extracted log cell |
-| wakeup_overshoot, 27 cases (own row) | ≤ +3 dB | +2.48 dB | ff_hot | extracted log cell |
+| wakeup_overshoot, 27 cases (own row) | ≤ +3 dB | +2.41 dB | ff_hot | extracted log cell |
 | slice_offset, drawn log cell, 3σ of 30 samples (own row) | ±7 mV | −3.85 mV | tt | extracted log cell |
 | conformance_tight (stretch) | ±0.5 dB | +0.76 dB, missed | tt | extracted log cell |
 
