@@ -82,7 +82,9 @@ def run(config, bench, corner):
                     figures.setdefault(match.group(1), []).append(float(match.group(2)))
                 except ValueError:
                     pass
-    missed = "missed" in result.stdout and "rror" not in result.stdout + result.stderr
+    # figure names hold "error" in lower case; ngspice and signoff report "Error" and "ERROR"
+    printed = result.stdout + result.stderr
+    missed = "missed" in result.stdout and "Error" not in printed and "ERROR" not in printed
     return bench, corner, result.returncode, missed, figures
 
 
