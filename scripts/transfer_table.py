@@ -56,7 +56,7 @@ def main():
         top.loglog(iin * 1e9, measure.ideal_output(iin, alpha) * 1e9, "-", color=line.get_color(), linewidth=0.8)
         bottom.semilogx(iin * 1e9, error, "o-", markersize=3, color=line.get_color())
     top.set_ylabel("Iout (nA)")
-    top.set_title("Seslog transfer, schematic, tt 1.8 V 27 C (signoff sim transfer)", fontsize=9)
+    top.set_title("Seslog transfer, log cell extracted, tt 1.8 V 27 C (signoff sim transfer)", fontsize=9)
     top.legend(fontsize=8)
     top.grid(True, which="both", linewidth=0.3)
     bottom.axhline(1.0, color="grey", linewidth=0.8)
