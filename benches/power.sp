@@ -17,8 +17,9 @@ xdut    vdd 0 iin iref iout en a1 a0 seslog
 
 .control
 set num_threads=1
-* the mean is taken after the release timer has fired, 115 to 121 us after
-* EN, because its detector draws crossbar current on the ramp
+* EN is high from the operating point, whose only solution has the output
+* released, so the record is flat; the late window keeps the mean clear of the
+* first steps
 tran 0.2u 300u
 let supply = -i(vdd) + i(viref)
 let power = supply*v(vdd)
