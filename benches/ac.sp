@@ -1,5 +1,5 @@
 * ==============================================================================
-* ac.sp  small-signal bandwidth at 30 nA input, each alpha
+* ac.sp  Small-signal bandwidth at 30 nA input, each alpha
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice

@@ -1,5 +1,5 @@
 * ==============================================================================
-* balance.sp  output at Iin = Ix, alpha 1/2
+* balance.sp  Output at Iin = Ix, alpha 1/2
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice

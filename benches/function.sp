@@ -1,5 +1,5 @@
 * ==============================================================================
-* function.sp  whole macro and logic, each alpha, three inputs
+* function.sp  Whole macro and logic, each alpha, three inputs
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice

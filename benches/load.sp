@@ -1,5 +1,5 @@
 * ==============================================================================
-* load.sp  transfer curve into IOUT held at 0.2 V and VDD - 0.5 V
+* load.sp  Transfer curve into IOUT at both load ends
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice

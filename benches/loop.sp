@@ -1,5 +1,5 @@
 * ==============================================================================
-* loop.sp  antilog loop gain by double injection
+* loop.sp  Antilog loop gain by double injection
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice

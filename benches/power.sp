@@ -1,5 +1,5 @@
 * ==============================================================================
-* power.sp  supply power at 100 nA input, alpha 1/2
+* power.sp  Supply power at 100 nA input, alpha 1/2
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice

@@ -1,5 +1,5 @@
 * ==============================================================================
-* powerdown.sp  supply current with EN low
+* powerdown.sp  Supply current with EN low
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice

@@ -1,5 +1,5 @@
 * ==============================================================================
-* transfer.sp  DC transfer curve, 10 nA to 1 uA, each alpha
+* transfer.sp  DC transfer, 10 nA to 1 uA, each alpha
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice

@@ -1,5 +1,5 @@
 * ==============================================================================
-* wakeup.sp  EN rising at 10 nA, 100 nA and 1 uA, each alpha
+* wakeup.sp  Output after EN rises, three inputs, each alpha
 * ==============================================================================
 .include ../spice/seslog.spice
 .include fixture.spice

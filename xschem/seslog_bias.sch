@@ -4,83 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------
+T {============================================================
 seslog_bias.sch  Reference mirrors, tail sinks and cascode bias
-------------------------------------------------------------} -120 -190 0 0 0.4 0.4 {}
+============================================================} -120 -190 0 0 0.4 0.4 {}
 T {Reference diode} 200 480 0 0 0.3 0.3 {}
 T {standard-threshold power-down
 switch in series with IREF} 330 666 0 0 0.18 0.18 {layer=8}
 T {50 nA unit, 40 um2 for 1 %
 ratio, moderate inversion
 IREF diode is two units} 330 826 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion
-IREF diode is two units} 610 826 0 0 0.18 0.18 {layer=8}
 T {pulls NG to VSS in power-down} 890 826 0 0 0.18 0.18 {layer=8}
 T {Tail sinks} 1980 480 0 0 0.3 0.3 {}
 T {standard-threshold power-down
 switch in series with the branch} 1170 666 0 0 0.18 0.18 {layer=8}
 T {50 nA unit, 40 um2 for 1 %
 ratio, moderate inversion} 1170 826 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 1450 666 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion} 1450 826 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 1730 666 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion} 1730 826 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 2010 666 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion} 2010 826 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 2290 666 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion} 2290 826 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 2570 666 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion} 2570 826 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 2850 666 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion} 2850 826 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 3130 666 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion} 3130 826 0 0 0.18 0.18 {layer=8}
 T {PG mirror} 3560 -60 0 0 0.3 0.3 {}
 T {pulls PG to VDD in power-down} 3410 106 0 0 0.18 0.18 {layer=8}
 T {100 nA pfet unit, diode
 of the PG mirror} 3690 106 0 0 0.18 0.18 {layer=8}
 T {cascode, weak inversion up
 to 1 uA for a small VGS swing} 3690 246 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 3690 666 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion} 3690 826 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion} 3410 826 0 0 0.18 0.18 {layer=8}
 T {Output sources} 4110 -60 0 0 0.3 0.3 {}
 T {100 nA pfet unit for IX} 3970 106 0 0 0.18 0.18 {layer=8}
-T {cascode, weak inversion up
-to 1 uA for a small VGS swing} 3970 246 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 3970 386 0 0 0.18 0.18 {layer=8}
 T {100 nA pfet unit for IW} 4250 106 0 0 0.18 0.18 {layer=8}
-T {cascode, weak inversion up
-to 1 uA for a small VGS swing} 4250 246 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 4250 386 0 0 0.18 0.18 {layer=8}
 T {400 nA into VG, four units: the
 lower impedance halves the dip that
 a supply step couples in through
 the gates of the log pairs} 4530 106 0 0 0.18 0.18 {layer=8}
-T {cascode, weak inversion up
-to 1 uA for a small VGS swing} 4530 246 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 4530 386 0 0 0.18 0.18 {layer=8}
 T {sets VG near 0.27 V at 400 nA,
 wide so VG stays low at the slow
 corner} 4530 826 0 0 0.18 0.18 {layer=8}
@@ -91,17 +42,10 @@ so VCP can be pulled to VSS} 5090 106 0 0 0.18 0.18 {layer=8}
 T {sets VCP; L = 10 gives Mc and Mout
 VDsat + 0.1 V at 1 uA and lets IOUT
 reach VDD - 0.5 V} 5090 246 0 0 0.18 0.18 {layer=8}
-T {standard-threshold power-down
-switch in series with the branch} 5090 666 0 0 0.18 0.18 {layer=8}
-T {50 nA unit, 40 um2 for 1 %
-ratio, moderate inversion} 5090 826 0 0 0.18 0.18 {layer=8}
 T {pulls VCP to VSS in power-down} 5370 826 0 0 0.18 0.18 {layer=8}
 T {Estimated wire loads} 180 1040 0 0 0.3 0.3 {}
-T {Remove these once the cell layout is drawn.} 180 1074 0 0 0.18 0.18 {layer=8}
+T {Kept until the cell is drawn.} 180 1074 0 0 0.18 0.18 {layer=8}
 T {wire load estimate} 235 1208 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 395 1208 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 555 1208 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 715 1208 0 0 0.18 0.18 {layer=8}
 N 300 640 400 640 {}
 N 160 560 300 560 {}
 N 300 560 300 610 {}

@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* ------------------------------------------------------------
+* ============================================================
 * seslog_bias.sym  Reference mirrors, tail sinks and cascode bias
-* ------------------------------------------------------------
+* ============================================================
 }
 G {}
 K {type=subcircuit

@@ -4,20 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------
+T {============================================================
 seslog_inmirror.sch  Cascoded input current mirror
-------------------------------------------------------------} -120 -190 0 0 0.4 0.4 {}
+============================================================} -120 -190 0 0 0.4 0.4 {}
 T {Input mirror} 180 -60 0 0 0.3 0.3 {}
 T {80 um2 for 2 % matching
 W/L of 5 keeps 1 uA near
 weak inversion} 170 106 0 1 0.18 0.18 {layer=8}
-T {80 um2 for 2 % matching
-W/L of 5 keeps 1 uA near
-weak inversion} 510 106 0 0 0.18 0.18 {layer=8}
 T {cascode, weak inversion up
 to 1 uA for a small VGS swing} 170 246 0 1 0.18 0.18 {layer=8}
-T {cascode, weak inversion up
-to 1 uA for a small VGS swing} 510 246 0 0 0.18 0.18 {layer=8}
 T {Power-down switches} 640 -60 0 0 0.3 0.3 {}
 T {turns the output cascode off
 in power-down} 790 106 0 0 0.18 0.18 {layer=8}
@@ -26,10 +21,8 @@ conducting in power-down} 790 246 0 0 0.18 0.18 {layer=8}
 T {standard-threshold pfet beside MSN,
 so VCPO reaches VCP near VDD} 1050 166 0 0 0.18 0.18 {layer=8}
 T {Estimated wire loads} 180 430 0 0 0.3 0.3 {}
-T {Remove these once the cell layout is drawn.} 180 464 0 0 0.18 0.18 {layer=8}
+T {Kept until the cell is drawn.} 180 464 0 0 0.18 0.18 {layer=8}
 T {wire load estimate} 235 598 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 395 598 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 555 598 0 0 0.18 0.18 {layer=8}
 N -100 0 860 0 {}
 N 100 80 200 80 {}
 N 100 220 200 220 {}

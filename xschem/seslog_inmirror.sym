@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* ------------------------------------------------------------
+* ============================================================
 * seslog_inmirror.sym  Cascoded input current mirror
-* ------------------------------------------------------------
+* ============================================================
 }
 G {}
 K {type=subcircuit

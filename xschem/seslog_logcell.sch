@@ -4,18 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------
+T {============================================================
 seslog_logcell.sch  Weak-inversion log cell with four OTA slices
-------------------------------------------------------------} -120 -360 0 0 0.4 0.4 {}
+============================================================} -120 -360 0 0 0.4 0.4 {}
 T {Log pair} 120 -260 0 0 0.3 0.3 {}
 T {1 uA at 0.5 nA per square keeps
 the source slope near 1 (the kit
 card's slope doubles above
 about 1 nA per square)} 190 386 0 0 0.18 0.18 {layer=8}
-T {1 uA at 0.5 nA per square keeps
-the source slope near 1 (the kit
-card's slope doubles above
-about 1 nA per square)} 490 386 0 0 0.18 0.18 {layer=8}
 T {OTA slice 1} 970 -260 0 0 0.3 0.3 {}
 T {mirror load, two L = 20 devices in
 series on one gate, about twice the
@@ -30,100 +26,9 @@ load on SB low for the loop margin} 870 386 0 1 0.18 0.18 {layer=8}
 T {degeneration diode at W/L 20
 doubles the linear range and
 gives the tail 40 mV more room} 870 526 0 1 0.18 0.18 {layer=8}
-T {mirror load, two L = 20 devices in
-series on one gate, about twice the
-output resistance of one device} 1210 106 0 0 0.18 0.18 {layer=8}
-T {self-cascode at W/L 3 puts SC about
-45 mV lower than at W/L 40, which
-the VC floor at sf and 0 C needs;
-L = 2 for output resistance} 1210 246 0 0 0.18 0.18 {layer=8}
-T {W/L of 1/4 keeps the self-cascode
-ratio at 12; 25 um2 keeps the gate
-load on SB low for the loop margin} 1210 386 0 0 0.18 0.18 {layer=8}
-T {degeneration diode at W/L 20
-doubles the linear range and
-gives the tail 40 mV more room} 1210 526 0 0 0.18 0.18 {layer=8}
 T {OTA slice 2} 1670 -260 0 0 0.3 0.3 {}
-T {mirror load, two L = 20 devices in
-series on one gate, about twice the
-output resistance of one device} 1570 106 0 1 0.18 0.18 {layer=8}
-T {self-cascode at W/L 3 puts SC about
-45 mV lower than at W/L 40, which
-the VC floor at sf and 0 C needs;
-L = 2 for output resistance} 1570 246 0 1 0.18 0.18 {layer=8}
-T {W/L of 1/4 keeps the self-cascode
-ratio at 12; 25 um2 keeps the gate
-load on SB low for the loop margin} 1570 386 0 1 0.18 0.18 {layer=8}
-T {degeneration diode at W/L 20
-doubles the linear range and
-gives the tail 40 mV more room} 1570 526 0 1 0.18 0.18 {layer=8}
-T {mirror load, two L = 20 devices in
-series on one gate, about twice the
-output resistance of one device} 1910 106 0 0 0.18 0.18 {layer=8}
-T {self-cascode at W/L 3 puts SC about
-45 mV lower than at W/L 40, which
-the VC floor at sf and 0 C needs;
-L = 2 for output resistance} 1910 246 0 0 0.18 0.18 {layer=8}
-T {W/L of 1/4 keeps the self-cascode
-ratio at 12; 25 um2 keeps the gate
-load on SB low for the loop margin} 1910 386 0 0 0.18 0.18 {layer=8}
-T {degeneration diode at W/L 20
-doubles the linear range and
-gives the tail 40 mV more room} 1910 526 0 0 0.18 0.18 {layer=8}
 T {OTA slice 3} 2370 -260 0 0 0.3 0.3 {}
-T {mirror load, two L = 20 devices in
-series on one gate, about twice the
-output resistance of one device} 2270 106 0 1 0.18 0.18 {layer=8}
-T {self-cascode at W/L 3 puts SC about
-45 mV lower than at W/L 40, which
-the VC floor at sf and 0 C needs;
-L = 2 for output resistance} 2270 246 0 1 0.18 0.18 {layer=8}
-T {W/L of 1/4 keeps the self-cascode
-ratio at 12; 25 um2 keeps the gate
-load on SB low for the loop margin} 2270 386 0 1 0.18 0.18 {layer=8}
-T {degeneration diode at W/L 20
-doubles the linear range and
-gives the tail 40 mV more room} 2270 526 0 1 0.18 0.18 {layer=8}
-T {mirror load, two L = 20 devices in
-series on one gate, about twice the
-output resistance of one device} 2610 106 0 0 0.18 0.18 {layer=8}
-T {self-cascode at W/L 3 puts SC about
-45 mV lower than at W/L 40, which
-the VC floor at sf and 0 C needs;
-L = 2 for output resistance} 2610 246 0 0 0.18 0.18 {layer=8}
-T {W/L of 1/4 keeps the self-cascode
-ratio at 12; 25 um2 keeps the gate
-load on SB low for the loop margin} 2610 386 0 0 0.18 0.18 {layer=8}
-T {degeneration diode at W/L 20
-doubles the linear range and
-gives the tail 40 mV more room} 2610 526 0 0 0.18 0.18 {layer=8}
 T {OTA slice 4} 3070 -260 0 0 0.3 0.3 {}
-T {mirror load, two L = 20 devices in
-series on one gate, about twice the
-output resistance of one device} 2970 106 0 1 0.18 0.18 {layer=8}
-T {self-cascode at W/L 3 puts SC about
-45 mV lower than at W/L 40, which
-the VC floor at sf and 0 C needs;
-L = 2 for output resistance} 2970 246 0 1 0.18 0.18 {layer=8}
-T {W/L of 1/4 keeps the self-cascode
-ratio at 12; 25 um2 keeps the gate
-load on SB low for the loop margin} 2970 386 0 1 0.18 0.18 {layer=8}
-T {degeneration diode at W/L 20
-doubles the linear range and
-gives the tail 40 mV more room} 2970 526 0 1 0.18 0.18 {layer=8}
-T {mirror load, two L = 20 devices in
-series on one gate, about twice the
-output resistance of one device} 3310 106 0 0 0.18 0.18 {layer=8}
-T {self-cascode at W/L 3 puts SC about
-45 mV lower than at W/L 40, which
-the VC floor at sf and 0 C needs;
-L = 2 for output resistance} 3310 246 0 0 0.18 0.18 {layer=8}
-T {W/L of 1/4 keeps the self-cascode
-ratio at 12; 25 um2 keeps the gate
-load on SB low for the loop margin} 3310 386 0 0 0.18 0.18 {layer=8}
-T {degeneration diode at W/L 20
-doubles the linear range and
-gives the tail 40 mV more room} 3310 526 0 0 0.18 0.18 {layer=8}
 N -100 0 3320 0 {}
 N 160 360 260 360 {}
 N 460 360 560 360 {}

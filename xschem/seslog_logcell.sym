@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* ------------------------------------------------------------
+* ============================================================
 * seslog_logcell.sym  Weak-inversion log cell with four OTA slices
-* ------------------------------------------------------------
+* ============================================================
 }
 G {}
 K {type=subcircuit

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------
+T {============================================================
 seslog_outstage.sch  Level-shifted output stage and output mute
-------------------------------------------------------------} -120 -330 0 0 0.4 0.4 {}
+============================================================} -120 -330 0 0 0.4 0.4 {}
 T {Level shift} 0 -220 0 0 0.3 0.3 {}
 T {source follower in its own p-well,\nbody at source; Vgs of 0.34 V at\n200 nA centres VC in its window} 180 -150 0 0 0.18 0.18 {layer=8}
 T {pulls TF to VDD in power-down,\nso Mc and Mout are off} 180 60 0 0 0.18 0.18 {layer=8}
@@ -20,7 +20,7 @@ T {output mute and steering pair:\nwhile muted Mout's current goes\nto VSS, so n
 T {Ports} 0 300 0 0 0.3 0.3 {}
 T {VSS is the substrate under the\nfollower's deep n-well} 120 720 0 0 0.18 0.18 {layer=8}
 T {Estimated wire loads} 600 420 0 0 0.3 0.3 {}
-T {Kept until this cell is drawn.} 600 454 0 0 0.18 0.18 {layer=8}
+T {Kept until the cell is drawn.} 600 454 0 0 0.18 0.18 {layer=8}
 N 120 -130 120 -150 {}
 N 120 -70 120 -50 {}
 N 80 -100 50 -100 {}

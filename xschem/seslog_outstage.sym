@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* ------------------------------------------------------------
+* ============================================================
 * seslog_outstage.sym  Level-shifted output stage and output mute
-* ------------------------------------------------------------
+* ============================================================
 }
 G {}
 K {type=subcircuit

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------
+T {============================================================
 seslog_start.sch  Release timer of the output switch
-------------------------------------------------------------} -120 -190 0 0 0.4 0.4 {}
+============================================================} -120 -190 0 0 0.4 0.4 {}
 T {Timer} 100 -60 0 0 0.3 0.3 {}
 T {holds TMR at VDD in power-down,
 standard threshold for pA at 70 C} 280 50 0 0 0.18 0.18 {layer=8}
@@ -36,9 +36,8 @@ rises only once RUNB is down} 3380 50 0 0 0.18 0.18 {layer=8}
 T {1 pF spreads the gate charge of
 the steering switch over 2 us} 3640 380 0 0 0.18 0.18 {layer=8}
 T {Estimated wire loads} 100 700 0 0 0.3 0.3 {}
-T {Remove these once the cell layout is drawn.} 100 734 0 0 0.18 0.18 {layer=8}
+T {Kept until the cell is drawn.} 100 734 0 0 0.18 0.18 {layer=8}
 T {wire load estimate} 240 840 0 0 0.18 0.18 {layer=8}
-T {wire load estimate} 540 840 0 0 0.18 0.18 {layer=8}
 T {latch nodes, wire load estimate; without them a
 long time step let the transient jump the latch} 840 840 0 0 0.18 0.18 {layer=8}
 N 220 -230 220 -260 {}

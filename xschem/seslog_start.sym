@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
-* ------------------------------------------------------------
+* ============================================================
 * seslog_start.sym  Release timer of the output switch
-* ------------------------------------------------------------
+* ============================================================
 }
 G {}
 K {type=subcircuit

@@ -1,5 +1,5 @@
 * ==============================================================================
-* logcell_offset.sp  slice 1 input offset of the drawn log cell
+* logcell_offset.sp  Slice 1 input offset of the drawn log cell
 * ==============================================================================
 
 vdd     vdd   0     {vdd}

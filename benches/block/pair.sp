@@ -1,5 +1,5 @@
 * ==============================================================================
-* pair.sp  source slope of the log pair against W/L
+* pair.sp  Source slope of the log pair against W/L
 * ==============================================================================
 .param lch=0.5
 

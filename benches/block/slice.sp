@@ -1,5 +1,5 @@
 * ==============================================================================
-* slice.sp  one OTA slice, its tanh slope, range and offset
+* slice.sp  One OTA slice, its tanh slope, range and offset
 * ==============================================================================
 .include ../../spice/seslog.spice
 .param common=1.05
