@@ -1,10 +1,11 @@
-# ----------------------------------------------------------------------------
+# ==============================================================================
 # synth.tcl  Yosys synthesis of seslog_ctrl to sky130_fd_sc_hd
-# ----------------------------------------------------------------------------
+# ==============================================================================
 
 # Paths
 set root     [file normalize [file join [file dirname [info script]] .. ..]]
 set rtl      [file join $root rtl seslog_ctrl.sv]
+set dont_use [file join $root scripts ctrl dont_use.txt]
 set out_dir  [file join $root build ctrl]
 if {[info exists ::env(CTRL_OUT)]} {
     set out_dir [file normalize $::env(CTRL_OUT)]
@@ -15,7 +16,7 @@ if {![info exists ::env(PDK_ROOT)]} {
 }
 set liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
                  sky130_fd_sc_hd__tt_025C_1v80.lib]
-foreach path [list $rtl $liberty] {
+foreach path [list $rtl $dont_use $liberty] {
     if {![file readable $path]} {
         puts stderr "synth.tcl: cannot read $path"
         exit 1
@@ -40,25 +41,45 @@ yosys techmap
 yosys opt -purge
 
 # Cell mapping
-# Only _1 and _2 drive strengths are allowed. Clock, delay, probe and
-# lpflow cells are kept out of the logic because they are meant for other
-# flow steps (ONB would otherwise map to clkinv_1).
+# The excluded cells are listed in dont_use.txt, which the flow reads too
+# (ONB would otherwise map to clkinv_1).
 set excluded {}
-foreach pattern {*_0 *_3 *_4 *_6 *_8 *_12 *_16 *clk* *dly* *probe* \
-                     *lpflow* *sparecell*} {
-    lappend excluded -dont_use $pattern
+set file [open $dont_use]
+foreach line [split [read $file] \n] {
+    set pattern [string trim [regsub {#.*} $line {}]]
+    if {$pattern ne ""} {
+        lappend excluded -dont_use $pattern
+    }
+}
+close $file
+if {![llength $excluded]} {
+    puts stderr "synth.tcl: no pattern in $dont_use"
+    exit 1
 }
 yosys abc -liberty $liberty {*}$excluded
 yosys opt_clean -purge
 
+# ON and ONB drivers
+# ON and ONB switch complementary gates together, so both end in a buf_2.
+# The inverter of ONB is moved onto an inner net ENB, which leaves ONB a
+# plain wire for insbuf below, as ON is.
+yosys select -assert-count 1 w:ONB %ci1 t:sky130_fd_sc_hd__inv_1 %i
+yosys rename -wire -suffix _inverter w:ONB %ci1 t:sky130_fd_sc_hd__inv_1 %i
+yosys add -wire ENB 1
+yosys connect -port ONB_inverter Y ENB
+yosys connect -set ONB ENB
+
 # Constants and output buffers
 # abc reduces ON to a plain wire from EN. A buf_2 is inserted on every such
-# port-to-port wire because ON and ONB drive switch gates across the macro.
+# wire because ON and ONB drive switch gates across the macro.
 yosys hilomap -singleton \
     -hicell sky130_fd_sc_hd__conb_1 HI \
     -locell sky130_fd_sc_hd__conb_1 LO
 yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X
 yosys opt_clean -purge
+foreach port {ON ONB} {
+    yosys select -assert-count 1 w:$port %ci1 t:sky130_fd_sc_hd__buf_2 %i
+}
 
 # Checks and reports
 yosys check -assert

@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------
+# ==============================================================================
 # config.mk  OpenROAD flow settings for seslog_ctrl
-# ----------------------------------------------------------------------------
+# ==============================================================================
 
 SESLOG_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 SESLOG_ROOT := $(abspath $(SESLOG_FLOW)/../..)
@@ -12,6 +12,15 @@ export PLATFORM           = sky130hd
 export VERILOG_FILES      = $(SESLOG_ROOT)/rtl/seslog_ctrl.sv
 export SDC_FILE           = $(SESLOG_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+
+# Cells
+# The list is the one synthesis reads. Without it the flow buffers the ports
+# with clkdlybuf4s15_1. The platform appends its own probe and lpflow cells.
+export DONT_USE_CELLS    := $(shell sed -e 's/\#.*//' $(SESLOG_ROOT)/scripts/ctrl/dont_use.txt)
+
+# The platform sets buf_4 for pass-through wires after this file is read, so
+# override is needed to give the buf_2 of synthesis instead.
+override export MIN_BUF_CELL_AND_PORTS = sky130_fd_sc_hd__buf_2 A X
 
 # Corners
 export CORNERS            = slow fast

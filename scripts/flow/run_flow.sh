@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# ----------------------------------------------------------------------------
+# ==============================================================================
 # run_flow.sh  OpenROAD flow and final checks for seslog_ctrl
-# ----------------------------------------------------------------------------
+# ==============================================================================
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -27,8 +27,9 @@ declare -A liberty=(
     [slow]=$liberty_dir/sky130_fd_sc_hd__ss_100C_1v60.lib
     [fast]=$liberty_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
 )
-for path in "$root/rtl/seslog_ctrl.sv" "$flow/config.mk" \
-        "$flow/constraint.sdc" "$flow/final_sta.tcl" "${liberty[@]}"; do
+for path in "$root/rtl/seslog_ctrl.sv" "$root/scripts/ctrl/dont_use.txt" \
+        "$flow/config.mk" "$flow/constraint.sdc" "$flow/final_sta.tcl" \
+        "${liberty[@]}"; do
     [[ -r $path ]] || fail "cannot read $path"
 done
 
