@@ -14,6 +14,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 include mk/ctrl.mk
 include mk/xschem.mk
 include mk/layout.mk
+include mk/records.mk
+include mk/plots.mk
+include mk/datasheet.mk
 
 .PHONY: all netlists layout model transfer crossings test signoff pending check clean
 

@@ -15,7 +15,7 @@ source on IIN stays within the rails. After EN rises, IOUT stays open until a re
 2. Pins
 =======
 
-The macro has one supply and the pins below.
+The macro has one supply and the pins below. The pin voltages are those of section 6.1.
 
 .. list-table::
    :header-rows: 1
@@ -35,11 +35,13 @@ The macro has one supply and the pins below.
    * - IIN
      - current input
      - 10 nA to 1 µA, sunk by the host
-     - signal; the pin sits one pfet gate-source voltage under VDD
+     - signal. The pin sits at 0.49 to 1.27 V over the sign-off corners, so the host sink needs
+       compliance down to 0.49 V.
    * - IREF
      - current input
      - 100 nA, sourced by the host
-     - reference; opened in power-down, so the host source needs compliance to VDD
+     - reference. The pin sits at 0.53 to 0.61 V and is opened in power-down, so the host source
+       needs compliance to VDD.
    * - IOUT
      - current output
      - 10 nA to 1 µA into 0.2 V to VDD − 0.5 V
@@ -53,8 +55,77 @@ The macro has one supply and the pins below.
      - 1.8 V CMOS
      - 00: α = 1/4, 01: α = 1/2, 10 and 11: α = 1
 
-3. Operating points
-===================
+3. Operating conditions
+=======================
+
+3.1 Sign-off corners
+--------------------
+
+Every row is held at the three corners of the locked limits, given below. Resistors and
+capacitors follow the kit's high and low cards where a corner names them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 °C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0 °C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 70 °C
+     - low
+
+3.2 Crossings
+-------------
+
+The specification's ranges also allow corners that the sign-off does not hold. The shortest
+benches are run outside CI (``make crossings``, scripts/crossings.py) at six crossings: ff at 70 °C
+and 1.62 V, ss at 0 °C and 1.98 V, ss with low and ff with high resistors and capacitors, and the
+skew cards sf at 0 °C and 1.62 V and fs at 70 °C and 1.98 V. doc/crossings.rst describes them and
+doc/crossings_table.rst holds their figures. The closest is ss at 0 °C and 1.98 V, where
+conformance reaches +1.01 dB against ±1 dB, and that case stands open in signoff/pending.
+
+3.3 Input, reference and load
+-----------------------------
+
+Every figure below is taken in the bench harness of benches/fixture.spice, whose parts are given
+in the table. They stand for the host and are not part of the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Bench model
+     - Range covered
+   * - input source
+     - ideal current sink with 10 GΩ and 1 pF to ground
+     - 10 nA to 1 µA
+   * - reference
+     - 1:1 pfet_01v8 mirror (W = 4, L = 8) of an ideal 100 nA on its own supply
+     - 100 nA
+   * - load
+     - nfet_01v8 diode (W = 2, L = 4) with 0.2 pF, or IOUT held at 0.2 V and VDD − 0.5 V in
+       benches/load.sp
+     - 0.2 V to VDD − 0.5 V
+   * - control pins
+     - ideal levels through 1 kΩ
+     - 0 and VDD
+
+3.4 Operating points
+--------------------
 
 The internal nodes below were read from the transfer bench at tt with the log cell extracted, with
 100 nA input unless a range is given.
@@ -81,14 +152,109 @@ The internal nodes below were read from the transfer bench at tt with the log ce
      - VDD − 0.68 V
      - pfet_01v8_lvt diode, L = 10, at 50 nA
 
-4. Characteristics
+4. Circuit
+==========
+
+4.1 Block diagram
+-----------------
+
+A source-driven pfet_01v8 pair in weak inversion turns the input into UT·ln(Iin/Ix), and a
+transconductor of one, two or four 50 nA slices turns that into a current on the summing node VC.
+An identical cell of four slices inside a feedback loop turns it back into an exponential, so UT
+and the transconductor's slope cancel and α is a count ratio of slices.
+
+::
+
+    IIN ◄─ seslog_inmirror ── Iin ──► SA ┐
+                      IX (bias) ───────► SB ├─ xlog: seslog_logcell ──── OUT ──┐
+         slices on by α (bias) ◄─ T1..T4 ───┘                                  │
+                                                                               ├── VC ──► seslog_outstage ── Mout ─ mute ──► IOUT
+                      IW (bias) ───────► SA ┐                                  │    (Cc, follower)   │          ▲
+                  FB (Mc current) ─────► SB ├─ xantilog: seslog_logcell ─ OUT ─┘                     │ Mc       │ RUN, RUNB
+              four slices on (bias) ◄─ T1..T4 ──┘                                                    │          │
+                              ▲                                                                      │   seslog_start
+                              └──────────────────────────────── FB ◄────────────────────────────────┘   (release timer)
+
+    IREF ──► seslog_bias ──► VG (both cells), VCP (cascodes), IX, IW, eight 50 nA tail units, TF, TT
+    EN, ASEL[1:0] ──► seslog_ctrl ──► ON, ONB, U1, U2 ──► switches in bias, inmirror, outstage and start
+
+4.2 Leaves
+----------
+
+The top level (spice/seslog.spice) is written by hand and holds the leaves below. The log cell is
+drawn in Magic, and the others are schematic netlists from xschem or, for the decoder, from
+synthesis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Instances
+     - Function
+     - View simulated
+   * - seslog_inmirror
+     - 1
+     - cascoded pfet mirror from IIN into the log cell's input
+     - schematic
+   * - seslog_logcell
+     - 2 (xlog, xantilog)
+     - source-driven pfet_01v8 log pair with four OTA slices onto VC
+     - extracted layout (capacitance)
+   * - seslog_outstage
+     - 1
+     - Mc and Mout (pfet_01v8) driven from VC by an nfet_01v8_lvt follower, cascodes, Cc of
+       4.4 pF (MIM), output mute switch
+     - schematic
+   * - seslog_bias
+     - 1
+     - VG, VCP, IX, IW, eight 50 nA tail units, follower and timer currents, all from IREF
+     - schematic
+   * - seslog_start
+     - 1
+     - release timer that connects IOUT after the loop has settled
+     - schematic
+   * - seslog_ctrl
+     - 1
+     - decoder of EN and ASEL[1:0] into ON, ONB, U1, U2, synthesised to sky130_fd_sc_hd cells
+     - transistor netlist of the cells
+
+4.3 Area
+--------
+
+The log cell is drawn (layout/seslog_logcell.tcl) and occupies 17,516 µm² (105.3 × 166.3 µm) with
+2.84 pF of extracted wiring capacitance, from ``signoff run signoff/seslog_logcell.toml`` on
+2026-12-24, which found no DRC violation (antenna and density rules not run) and matched all 42
+devices and 10 ports in LVS. The
+macro holds two of them. The other leaves are not drawn, so the macro's own area is not reported.
+
+5. Characteristics
 ==================
 
-The table gives every row of the locked limits and of the project's own at each sign-off corner.
-The figures are from ``signoff run signoff/seslog.toml`` on the schematic netlists with the log cell
-extracted from its layout (capacitance only). Where a row holds one corner only, the other corners
-come from ``signoff sim signoff/seslog.toml BENCH --corner CORNER`` on the same netlists. The
-Verilog-A model row compares the model with these transistors.
+5.1 Sign-off rows
+-----------------
+
+The table gives every row of the locked limits (signoff/seslog.limits.toml) and of the project's
+own (signoff/seslog.toml and signoff/seslog_logcell.toml) with its worst figure and corner. Every
+macro row runs the schematic netlists of the leaves with the log cell extracted from its layout
+(capacitance only). The model row compares the Verilog-A model with those transistors, and the
+logic and flow rows run the decoder's RTL and its routed netlist. The table is written by
+``make datasheet-rows`` from the reports of the runs it names.
+
+.. include:: rows_table.rst
+
+The three planted faults of signoff/seslog.toml (antilog tails on the log cell's enables, one
+finger of Mout left off, a slip in the ASEL decode) were caught by the exponent, conformance and
+logic_bench rows in the same run, and the layout fault of the drawn cell by LVS.
+
+5.2 Figures at each corner
+--------------------------
+
+The table gives the figures at each sign-off corner, least to greatest where a bench prints
+several. They are from ``signoff run signoff/seslog.toml`` of 2026-12-24 (03:10 UTC) on the
+schematic netlists with the log cell extracted. The bandwidth at tt and ff_hot and the power at
+ss_cold and ff_hot, which the run does not hold, are from ``signoff sim signoff/seslog.toml ac``
+(``make plots``) and ``signoff sim signoff/seslog.toml power --corner CORNER`` on the same netlists
+and the same day.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +309,7 @@ Verilog-A model row compares the model with these transistors.
      - 120.9
      - 115.9
      - ≤ 200
-   * - output peak after EN over final, 27 cases (dB)
+   * - output peak after EN over final, 9 cases each (dB)
      - +1.45
      - +0.35
      - +2.41
@@ -156,7 +322,7 @@ Verilog-A model row compares the model with these transistors.
    * - IIN pin voltage with 1 µA in power-down (V)
      - 0.72
      - 0.49
-     - 0.98
+     - 0.99
      -
    * - supply power at 100 nA, α = 1/2 (µW)
      - 3.19
@@ -174,16 +340,185 @@ The output error at Iin = Ix under mismatch (30 samples at tt, α = 1/2) has a 3
 tt, is missed with +0.76 dB. The tanh residual of the transconductors gives about 0.5 dB of that at
 the ends of the range, and doc/notes/conformance_attempts.rst records the attempts at the rest.
 
-5. Wake-up and supply
-=====================
+6. Integration
+==============
+
+6.1 Pin voltages
+----------------
+
+The pin voltages below were printed by benches/pins.sp (``signoff sim signoff/seslog.toml pins
+--corner CORNER``, 2026-12-24, schematic netlists with the log cell extracted) over 10 nA to 1 µA
+with the bench reference at 100 nA. IIN is highest at 10 nA and lowest at 1 µA. The bench prints
+the same figures at every α to the last digit, since the input mirror does not see the exponent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin voltage (V)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - IIN, 1 µA to 10 nA
+     - 0.724 to 0.987
+     - 0.488 to 0.735
+     - 0.987 to 1.268
+   * - IIN below VDD, 10 nA to 1 µA
+     - 0.813 to 1.076
+     - 0.885 to 1.132
+     - 0.712 to 0.993
+   * - IREF at 100 nA
+     - 0.578
+     - 0.613
+     - 0.533
+
+A host sink on IIN therefore needs to hold its current down to 0.49 V, and a reference source on
+IREF up to 0.62 V while the macro runs and up to VDD in power-down.
+
+6.2 Output noise
+----------------
+
+The noise is an estimate from ngspice's .noise analysis (benches/noise.sp, ``signoff sim
+signoff/seslog.toml noise --corner CORNER``, 2026-12-24, schematic netlists with the log cell
+extracted). The output noise is the current noise of IOUT into the bench load, integrated over
+100 Hz to 8 kHz. The input-referred noise divides each point of the output spectrum by the
+small-signal gain dIout/dIin at that frequency, and the SNR is Iin over the input-referred rms
+noise. Both are the macro's own: the bench's input source, reference mirror and load diode are
+taken out of the per-device sums. The table gives the figures at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - α
+     - Iin
+     - dIout/dIin at 100 Hz
+     - Output noise (pA rms)
+     - Input-referred (pA rms)
+     - SNR (dB)
+     - Bench reference, input-referred (pA rms)
+   * - 1/4
+     - 10 nA
+     - 1.20
+     - 58.6
+     - 50.3
+     - 46.0
+     - 11.3
+   * - 1/4
+     - 100 nA
+     - 0.251
+     - 91.0
+     - 367
+     - 48.7
+     - 85.6
+   * - 1/4
+     - 1 µA
+     - 0.0437
+     - 159
+     - 3760
+     - 48.5
+     - 906
+   * - 1/2
+     - 10 nA
+     - 1.45
+     - 40.1
+     - 28.3
+     - 51.0
+     - 5.05
+   * - 1/2
+     - 100 nA
+     - 0.501
+     - 96.1
+     - 195
+     - 54.2
+     - 38.6
+   * - 1/2
+     - 1 µA
+     - 0.152
+     - 293
+     - 2015
+     - 53.9
+     - 418
+   * - 1
+     - 10 nA
+     - 1.01
+     - 18.9
+     - 18.6
+     - 54.6
+     - 2.47
+   * - 1
+     - 100 nA
+     - 0.996
+     - 110
+     - 112
+     - 59.0
+     - 19.7
+   * - 1
+     - 1 µA
+     - 0.977
+     - 1090
+     - 1178
+     - 58.6
+     - 211
+
+The SNR at the other corners is given below for the same cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - α
+     - SNR at 10 nA, 100 nA, 1 µA (dB), tt
+     - ss_cold
+     - ff_hot
+   * - 1/4
+     - 46.0, 48.7, 48.5
+     - 46.2, 49.1, 49.0
+     - 45.7, 48.2, 47.8
+   * - 1/2
+     - 51.0, 54.2, 53.9
+     - 51.2, 54.6, 54.5
+     - 50.6, 53.7, 53.2
+   * - 1
+     - 54.6, 59.0, 58.6
+     - 54.9, 59.4, 59.1
+     - 54.2, 58.4, 57.8
+
+The 10 GΩ of the bench input source adds 0.11 pA rms at the input (0.12 pA at ff_hot), which is
+4kT/R over the band and negligible against the macro. The bench reference mirror's noise reaches
+the output through IX and IW and is given in its own column, since a host's reference brings its
+own. As a check on the estimate, the output noise at 10 nA is 3.7 to 4.8 times sqrt(2q·Iout·B) at
+tt, the shot noise of one device carrying Iout over the band B, which is the noise of some 14 to 23
+such devices. The ratio grows to 7.4, 10 and 22 at 1 µA (α = 1/4, 1/2 and 1), because the noise of
+the bias tree (the 50 nA
+tail units, whose ratio sets α, and IX and IW) reaches the output as a relative error, in
+proportion to Iout. At α = 1 and 1 µA the eight tail units are the largest terms of the per-device
+sums at tt, and this relative noise holds the SNR near 54 dB at α = 1/2 above 100 nA. The
+bench prints no noise figure when the output is more than 3 dB from the law or the gain is more
+than a factor of two from α·Iout/Iin, so a dead output gives none.
+
+6.3 Output load range
+---------------------
+
+benches/load.sp holds IOUT at 0.2 V and at VDD − 0.5 V (1.3 V at tt, 1.12 V at ss_cold, 1.48 V at
+ff_hot) and sweeps the input over 10 nA to 1 µA at each α. The error from the law at both ends is
+−0.13 to +0.76 dB at tt, +0.01 to +0.87 dB at ss_cold and −0.32 to +0.60 dB at ff_hot, against
+the ±1 dB of the load_range row (section 5), from the sign-off run of section 5.2.
+
+6.4 Wake-up
+-----------
 
 After EN rises the bias comes up in about 15 µs and the antilog loop settles behind the held
-output within 58 to 93 µs. The release timer then connects IOUT, and the record stays within 0.3 %
-of its final value after the release. The release delay of the timer alone (benches/block/start.sp)
+output within 58 to 93 µs. The release timer then connects IOUT, and the output is within 1 dB of
+its final value 115.5 to 120.9 µs after EN at 100 nA. The highest output after the release over
+its final value is +1.45 dB at tt, +0.35 dB at ss_cold and +2.41 dB at ff_hot, each the highest
+of nine cases (three α at 10 nA, 100 nA and 1 µA), in the wakeup_overshoot row. The release delay of the timer alone (benches/block/start.sp)
 is 99 µs at tt and moves by 0.85 to 1.17 times over the corners and crossings.
 
+6.5 Supply step and rejection
+-----------------------------
+
 A supply step from 1.8 to 1.62 V and back in 1 µs at tt, 100 nA and α = 1/2 (benches/supply.sp,
-log cell extracted) moves Iout by −6.8 and +6.3 dB for about 10 µs, while the DC shift is −0.05 dB.
+``signoff sim signoff/seslog.toml supply --corner tt``, 2026-12-24, log cell extracted) moves Iout
+by −6.8 dB on the falling edge and +6.3 dB on the rising one. The output is back within 0.5 dB of
+its new level about 20 µs after each edge, and the DC shift between the two supplies is −0.05 dB.
 The rejection from .ac on the same bench is given below.
 
 .. list-table::
@@ -200,12 +535,46 @@ The rejection from .ac on the same bench is given below.
 
 The step is larger than the first landing's −3.8/+3.1 dB. A supply step disturbs all four pair
 sources through their wells, and they recover at rates set by their currents, so the loop sees a
-differential error. The VG dip that the step causes is halved (124 to 63 mV) by the fourfold VG
+differential error. The VG dip that the step causes is halved (124 to 62 mV) by the fourfold VG
 current, and the rest stands open in signoff/pending.
 
-6. Area
-=======
+7. Plots
+========
 
-The log cell is drawn (layout/seslog_logcell.tcl) and occupies 17,516 µm² (105.3 × 166.3 µm), from
-``signoff run signoff/seslog_logcell.toml``. The macro holds two of them. The other leaves are not
-drawn, so the macro's own area is not reported. doc/layout_logcell.png shows the drawn cell.
+The plots are written by ``make plots`` (scripts/plots.py), which runs the sign-off benches named
+in each caption with ``signoff sim`` into build/plots/.
+
+.. figure:: transfer_corners.png
+   :width: 100%
+
+   Transfer at each α and corner with the ideal law (thin lines), and the error from the law
+   below. ``signoff sim signoff/seslog.toml transfer`` at tt, ss_cold and ff_hot (``make plots``,
+   2026-12-24), schematic netlists with the log cell extracted.
+
+.. figure:: wakeup.png
+   :width: 100%
+
+   IOUT and VC after EN rises at 10 µs, α = 1/2, Iin = 100 nA, with the release of the output
+   marked. ``signoff sim signoff/seslog.toml wakeup --corner tt`` (``make plots``, 2026-12-24),
+   schematic netlists with the log cell extracted.
+
+.. figure:: ac_30n.png
+   :width: 100%
+
+   Small-signal gain dIout/dIin at 30 nA at each α and corner, with the −3 dB bandwidth in the
+   legend. ``signoff sim signoff/seslog.toml ac`` at tt, ss_cold and ff_hot (``make plots``,
+   2026-12-24), schematic netlists with the log cell extracted. The bench writes the magnitude
+   only, so no phase is shown.
+
+.. figure:: layout_logcell.png
+   :width: 60%
+
+   The drawn log cell, from build/layout/seslog_logcell.gds by ``make layout-png``.
+
+doc/transfer_tt.png, written by ``make transfer``, holds the transfer at tt alone.
+
+8. Model
+========
+
+The Verilog-A model (model/seslog_model.va) is fitted from block benches at each corner and held
+to the transistors by the model_agreement row of section 5. doc/model.rst describes it.

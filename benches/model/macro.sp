@@ -1,4 +1,6 @@
-* macro  transistor macro at seven inputs, each alpha
+* ==============================================================================
+* macro.sp  Transistor macro at seven inputs, each alpha
+* ==============================================================================
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/spice/seslog.spice

@@ -1,4 +1,6 @@
-* mirrors  bias currents, input mirror and output stage of the macro
+* ==============================================================================
+* mirrors.sp  Bias currents, input mirror and output stage
+* ==============================================================================
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/sources.spice

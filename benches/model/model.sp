@@ -1,4 +1,6 @@
-* model  OSDI model of the macro at seven inputs, each alpha
+* ==============================================================================
+* model.sp  OSDI model at seven inputs, each alpha
+* ==============================================================================
 .control
 pre_osdi $OSDI
 .endc

@@ -1,4 +1,6 @@
-* pair  source voltage of the log cell's pair against its current
+* ==============================================================================
+* pair.sp  Log pair source voltage against its current
+* ==============================================================================
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/sources.spice

@@ -1,4 +1,6 @@
-* slice  OTA slices of the log cell against input and output voltage, one, two and four on
+* ==============================================================================
+* slice.sp  Log cell OTA slices, one, two and four on
+* ==============================================================================
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/sources.spice

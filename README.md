@@ -62,7 +62,7 @@ offset row. Both runs end SIGNOFF PASS.
 | vc_floor_margin, VC over the OTA floor at 1 µA (own row) | ≥ 0.1 V | 0.230 V | ss_cold | extracted log cell |
 | load_range, IOUT at 0.2 V and VDD − 0.5 V (own row) | ±1 dB | +0.87 dB | ss_cold | extracted log cell |
 | wakeup_overshoot, 27 cases (own row) | ≤ +3 dB | +2.41 dB | ff_hot | extracted log cell |
-| slice_offset, drawn log cell, 3σ of 30 samples (own row) | ±7 mV | −3.85 mV | tt | extracted log cell |
+| slice_offset, drawn log cell, 3σ of 30 samples (own row) | ±7 mV | +4.31 mV | ff_hot | extracted log cell |
 | conformance_tight (stretch) | ±0.5 dB | +0.76 dB, missed | tt | extracted log cell |
 
 The drawn log cell occupies 17,516 µm². Four planted faults stand in the configurations, each a
@@ -74,10 +74,13 @@ which LVS catches. All four were caught in the runs above.
 
 The stretch row is out of reach with the transconductors' tanh residual, about 0.5 dB at the ends
 of the range. What is still open (the conformance margin at the crossings, the supply step) is
-listed in signoff/pending, which CI prints. doc/datasheet.rst has the pins, the operating points
-and the figures at every corner, doc/architecture.rst the design of the output stage and the
-start-up, doc/crossings_table.rst the crossings run outside CI, and doc/transfer_tt.png, written by
-`make transfer`, the transfer curve at tt.
+listed in signoff/pending, which CI prints. doc/architecture.rst has the design of the output stage
+and the start-up, doc/crossings_table.rst the crossings run outside CI, and doc/transfer_tt.png,
+written by `make transfer`, the transfer curve at tt.
+
+The datasheet, doc/datasheet.rst, holds the rest: the pins, the operating conditions, the figures
+at every corner, the pin voltages, noise, load range, wake-up and supply figures for integration,
+and the plots written by `make plots`.
 
 ## Tools
 
@@ -97,22 +100,33 @@ Two commands do all the set-up and work:
 
 Both make the Python environment of requirements.txt under build/venv first. `make check` is the project's test
 command and the one CI runs (`.ci/run`). One bench at one corner runs with
-`signoff sim signoff/seslog.toml BENCH --corner tt`. `make crossings` runs the shortest benches at
-the corner crossings outside CI and rewrites doc/crossings_table.rst.
+`signoff sim signoff/seslog.toml BENCH --corner tt`. The targets below run outside CI, and each
+rewrites a committed file in doc/.
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make crossings` | the shortest benches at the six corner crossings | doc/crossings_table.rst |
+| `make wide` | the transfer from 1 nA to 10 µA at every corner and crossing | doc/wide_table.rst |
+| `make envelope` | a one-second stepped envelope on the model fitted at tt | doc/envelope_table.rst |
+| `make plots` | transfer, ac and wake-up benches for the datasheet's plots | doc/transfer_corners.png, doc/wakeup.png, doc/ac_30n.png |
+| `make datasheet-rows` | nothing; reads the last sign-off reports | doc/rows_table.rst |
+| `make layout-png` | nothing; reads the built GDS | doc/layout_logcell.png |
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| xschem/ | the five analog leaves: seslog_logcell, seslog_inmirror, seslog_outstage, seslog_bias, seslog_start |
-| layout/ | the Magic script of the drawn log cell and the script of its picture |
+| xschem/ | the five analog leaves (seslog_logcell, seslog_inmirror, seslog_outstage, seslog_bias, seslog_start) and the macro's symbol seslog.sym |
+| layout/ | the Magic scripts of the drawn log cell and its LEF, and the script of its picture |
+| views/ | seslog.v, the macro's pin view for the digital side |
 | rtl/ | seslog_ctrl, the ASEL and EN decode |
-| scripts/ctrl/ | synthesis script and the generator of the decoder's SPICE view |
+| scripts/ctrl/ | synthesis script, the dont-use list shared with the flow, and the generator of the decoder's SPICE view |
 | spice/seslog.spice | the hand-written top level |
 | benches/ | ngspice decks of the sign-off benches around the harness benches/fixture.spice; benches/block/ holds the pair, slice, log cell offset and release timer benches |
 | seslog/ | measurement code (exponent fit, conformance, bandwidth, settle time) |
-| model/ | Verilog-A model, its parameter fit from block benches, and the model bench command |
+| model/ | Verilog-A model, its parameter fit from block benches, and the model bench command (doc/model.rst) |
 | tb/, scripts/logic/, scripts/flow/ | the decoder's self-checking bench and its stock-flow run |
 | signoff/ | the macro's and the drawn log cell's sign-off configurations, the locked limits and the open items |
 | tests/ | pytest tests; tests/cases/ holds the inputs they use |
-| doc/ | datasheet, architecture of the output stage and start-up, design review, crossings, characterisation and design notes |
+| scripts/ | crossings, long records, plots and the datasheet's row table, each run by a make target |
+| doc/ | datasheet, model, long records, architecture of the output stage and start-up, design review, crossings, characterisation and design notes |
