@@ -255,3 +255,76 @@ the specification, the plan and the scratch figures. The table holds the faults 
      - low
      - Every scratch configuration carries the gear option.
      - doc/notes/scratch_gear.rst
+
+4. Findings of the integration work
+===================================
+
+The datasheet, the model on the drawn cell, the long records and the integration views brought the
+findings below. None of them changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - The stock flow buffered the decoder's ports with clkdlybuf4s15_1, a delay cell that the
+       project's synthesis excludes (seven port buffers).
+     - low
+     - One list, scripts/ctrl/dont_use.txt, is read by synthesis and by the flow's
+       DONT_USE_CELLS.
+     - bench flow (rows flow_slack and flow_violations)
+   * - I2
+     - The platform's MIN_BUF_CELL_AND_PORTS put a buf_4 on ON in the flow's own synthesis.
+     - low
+     - Overridden to buf_2 in scripts/flow/config.mk.
+     - bench flow
+   * - I3
+     - ON was driven by a buf_2 and ONB by an inv_1, so the complementary switches they drive were
+       pulled by unequal stages.
+     - low
+     - Both end in a buf_2 (ONB behind an inverter), and synthesis fails if either does not. The
+       skew at tt is 145 ps rising and −94 ps falling against 57 and 74 ps before, from ON's larger
+       load, and is small against the 15 µs that the bias takes to come up.
+     - synthesis assertion in scripts/ctrl/synth.tcl; bench logic; row wakeup (118.96 µs at tt,
+       118.91 µs before)
+   * - I4
+     - xschem wrote an empty ``.subckt seslog`` for a placed macro symbol, so a netlist that also
+       reads spice/seslog.spice held two definitions.
+     - medium
+     - The symbol carries ``default_schematic=ignore``.
+     - tests/test_views.py (netlist of a placed symbol)
+   * - I5
+     - The LEF's supplies had no use, because ``port use`` acts on the selected label and none was
+       selected.
+     - low
+     - Each supply label is found and selected first, and the make rule fails on Magic's message.
+     - lef check of signoff/seslog_logcell.toml
+   * - I6
+     - An ngspice ``if`` whose condition cannot be evaluated runs its else branch, so a bench could
+       print figures after a failed check.
+     - medium
+     - The noise and pin benches set a flag only when every test passes, and print under it.
+     - benches/noise.sp and benches/pins.sp with EN held low print no figure
+   * - I7
+     - ``let iin`` replaced the node's vector, so ``v(iin)`` read the input current as the pin
+       voltage.
+     - medium
+     - Pin voltages are read before the vector is made.
+     - benches/pins.sp, benches/wide.sp
+   * - I8
+     - The exponent row's fit range (30 to 300 nA) hides a local exponent of 0.20 at 10 nA for
+       α = 1/4, a small-signal gain of 1.20 against the law's 1.41.
+     - low
+     - None. The transfer stays within 1 dB of the law down to 4.1 nA at that α and tt, and the
+       datasheet gives the gain.
+     - benches/noise.sp; doc/wide_table.rst
+   * - I9
+     - The first ripple figure of the envelope record carried the step's DC error with the ripple.
+     - low
+     - The 2 kHz component is fitted and compared as a depth.
+     - tests/test_records.py; doc/envelope_table.rst

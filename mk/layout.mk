@@ -1,5 +1,5 @@
 # ==============================================================================
-# layout.mk  Drawn log cell GDS and LEF from the Magic scripts
+# layout.mk  Log cell GDS and LEF from the Magic scripts
 # ==============================================================================
 
 LAYOUT_OUT  ?= build/layout

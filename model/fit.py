@@ -1,5 +1,5 @@
 # ==============================================================================
-# fit.py  Model parameters of the Seslog macro from its block benches
+# fit.py  Model parameters from the block benches
 # ==============================================================================
 
 import math

@@ -33,6 +33,12 @@ SOURCES = {
 }
 DEFAULT_SOURCE = "schematic netlists, log cell extracted"
 
+# benches that run no analog corner; signoff reports them under tt
+CORNERLESS = {
+    "logic": "none",
+    "flow":  "slow and fast cells",
+}
+
 CORNER = re.compile(r"\)\s+at\s+(\w+)")
 STRETCH = re.compile(r"stretch row (\w+), (missed|met)\b[^:]*: (.*)")
 # unit of a row as printed, and the scale from the row's own unit
@@ -162,7 +168,7 @@ def table_rows(config, report_path, row_paths):
             f"     - {about}",
             f"     - {limit_text(row)}",
             f"     - {worst}",
-            f"     - {match.group(1)}",
+            f"     - {CORNERLESS.get(bench, match.group(1))}",
             f"     - {SOURCES.get(bench, DEFAULT_SOURCE)}",
         ]
     run = (f"``signoff run {config}``, {stamp:%Y-%m-%d %H:%M} UTC, "

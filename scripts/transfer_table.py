@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# transfer_table.py  Transfer curve at typical, as a table and a plot
+# transfer_table.py  Transfer curve at typical, table and plot
 # ==============================================================================
 
 import subprocess
