@@ -250,7 +250,7 @@ logic_bench rows in the same run, and the layout fault of the drawn cell by LVS.
 --------------------------
 
 The table gives the figures at each sign-off corner, least to greatest where a bench prints
-several. They are from ``signoff run signoff/seslog.toml`` of 2026-12-24 (03:10 UTC) on the
+several. They are from ``signoff run signoff/seslog.toml`` of 2026-12-24 (04:02 UTC) on the
 schematic netlists with the log cell extracted. The bandwidth at tt and ff_hot and the power at
 ss_cold and ff_hot, which the run does not hold, are from ``signoff sim signoff/seslog.toml ac``
 (``make plots``) and ``signoff sim signoff/seslog.toml power --corner CORNER`` on the same netlists
@@ -315,9 +315,9 @@ and the same day.
      - +2.41
      - ≤ +3
    * - power-down supply current (nA)
-     - 1.14
+     - 1.15
      - 0.89
-     - 2.13
+     - 2.18
      - ≤ 50
    * - IIN pin voltage with 1 µA in power-down (V)
      - 0.72
@@ -336,7 +336,7 @@ and the same day.
      - ±0.5
 
 The output error at Iin = Ix under mismatch (30 samples at tt, α = 1/2) has a 3σ spread of
-−1.24 to +1.35 dB about the mean, against ±2 dB. The stretch row, conformance within ±0.5 dB at
+−1.44 to +1.42 dB about the mean, against ±2 dB. The stretch row, conformance within ±0.5 dB at
 tt, is missed with +0.76 dB. The tanh residual of the transconductors gives about 0.5 dB of that at
 the ends of the range, and doc/notes/conformance_attempts.rst records the attempts at the rest.
 
@@ -537,6 +537,86 @@ The step is larger than the first landing's −3.8/+3.1 dB. A supply step distur
 sources through their wells, and they recover at rates set by their currents, so the loop sees a
 differential error. The VG dip that the step causes is halved (124 to 62 mV) by the fourfold VG
 current, and the rest stands open in signoff/pending.
+
+6.6 Input steps
+---------------
+
+The output follows 10 dB input steps without ringing and settles within 1 dB in 5 to 24 µs. In
+benches/step.sp the input steps every 200 µs from 10 nA up to 1 µA and back down to 10 nA, each edge
+a 1 µs ramp and the first at 300 µs, with EN high from 5 µs (``signoff sim signoff/seslog.toml step
+--corner CORNER`` at tt, ss_cold and ff_hot, 2026-12-24 03:45 to 03:57 UTC, schematic netlists with
+the log cell extracted). For each step the bench prints the error of the output's mean over the last
+20 µs against the law, the time from the start of the edge until the output stays within 1 dB of
+that mean, and the largest excursion past that mean (above it after a rising step, below it after a
+falling one). The table below gives the worst of the four steps in each direction over the three
+corners, with the corner in parentheses, and the settling of the model's envelope record at tt
+(doc/envelope_table.rst) for the same steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - α
+     - Steps
+     - Settled error (dB)
+     - Settling (µs)
+     - Excursion (dB)
+     - Model settling at tt (µs)
+   * - 1/4
+     - rising
+     - −0.01 to +0.15
+     - 11.0 (ss_cold)
+     - +0.07 (tt)
+     - 2.2
+   * - 1/4
+     - falling
+     - −0.01 to +0.53
+     - 12.8 (ss_cold)
+     - −0.02 (ff_hot)
+     - 6.0
+   * - 1/2
+     - rising
+     - −0.17 to +0.26
+     - 14.7 (ss_cold)
+     - +0.11 (ff_hot)
+     - 3.5
+   * - 1/2
+     - falling
+     - −0.06 to +0.85
+     - 18.4 (ss_cold)
+     - −0.05 (ff_hot)
+     - 11.2
+   * - 1
+     - rising
+     - −0.31 to +0.32
+     - 23.8 (ff_hot)
+     - +0.66 (ff_hot)
+     - 6.0
+   * - 1
+     - falling
+     - −0.22 to +0.51
+     - 22.5 (ff_hot)
+     - −0.60 (ff_hot)
+     - 11.2
+
+The settled errors lie between −0.31 and +0.85 dB from the law, and after a rising and a falling
+step to the same level they agree within 0.07 dB. Only at α = 1 does the output pass its settled
+value by more than 0.11 dB, once, after the steps up to 31.6 nA (+0.35 to +0.66 dB), down to 31.6 nA
+(−0.12 to −0.22 dB) and down to 10 nA (−0.35 to −0.60 dB). The waveforms show no spike at the edges,
+since the output never moves against the step by more than 0.003 dB in the 5 µs after an edge. After
+the 1 dB point a slow tail remains, at most 0.09 dB below the settled value 40 to 60 µs after the
+steps up to 1 µA at α = 1, and 0.05 dB above it after the rising steps at α = 1/4. At α = 1 the
+settling grows with the level on the rising steps, from 13.9 to 15.6 µs at 31.6 nA to 23.0 to 23.8
+µs at 1 µA.
+
+The model is faster at every step. It solves the loop as an implicit equation, so its settling
+comes from the input pole, which is slowest at low currents. It comes closest after the steps down
+to 10 nA (6.0 and 11.2 µs against 12.5 to 19.9 µs at tt) and is furthest ahead at α = 1 after the
+steps up to 316 nA and 1 µA, which it settles in 1.2 and 0.7 µs against 18.0 and 23.2 µs on
+transistors. The record counts its settling to 1 dB of the law rather than of the settled value,
+with a 2 kHz ripple on the input, so the two sets of figures compare only roughly. A step's settling
+and excursion are printed only when its settled value lies within 3 dB of the law and has moved by
+the law's step within half of it, so a dead output gives the settled error alone (−74 to −94 dB at
+α = 1 with EN held low, in a shortened scratch run).
 
 7. Plots
 ========

@@ -45,10 +45,10 @@ offset row. Both runs end SIGNOFF PASS.
 |---|---|---|---|---|
 | conformance, 10 nA to 1 µA, α = 1/2 | ±1 dB | +0.87 dB | ss_cold | extracted log cell |
 | exponent, 30 to 300 nA, each α | ±5 % | −1.41 % | ss_cold | extracted log cell |
-| balance_mismatch, Iin = Ix, α = 1/2, 3σ of 30 samples | ±2 dB | +1.35 dB | tt | extracted log cell |
+| balance_mismatch, Iin = Ix, α = 1/2, 3σ of 30 samples | ±2 dB | −1.44 dB | tt | extracted log cell |
 | bandwidth at 30 nA | ≥ 20 kHz | 22.6 kHz | ss_cold | extracted log cell |
 | power, 100 nA, α = 1/2 | ≤ 5.4 µW | 3.19 µW | tt | extracted log cell |
-| powerdown, no input | ≤ 50 nA | 2.13 nA | ff_hot | extracted log cell |
+| powerdown, no input | ≤ 50 nA | 2.18 nA | ff_hot | extracted log cell |
 | wakeup to 1 dB, 100 nA | ≤ 200 µs | 120.9 µs | ss_cold | extracted log cell |
 | function_typical, each α, 10 nA to 1 µA | ±1 dB | +0.72 dB | tt | extracted log cell |
 | function, each α, every corner | ±1 dB | +0.82 dB | ss_cold | extracted log cell |
@@ -56,7 +56,7 @@ offset row. Both runs end SIGNOFF PASS.
 | model_agreement, 7 inputs, each α | ±0.5 dB | −0.04 dB | tt | model against transistors |
 | logic_bench, 272 checks | 0 failures | 0 | RTL in Icarus | RTL |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus | RTL |
-| flow_slack, slow and fast, 5 % derate | ≥ 0 ns | +4.25 ns (hold, fast) | stock OpenROAD flow | routed |
+| flow_slack, slow and fast, 5 % derate | ≥ 0 ns | +4.12 ns | stock OpenROAD flow | routed |
 | flow_violations | 0 | 0 | stock OpenROAD flow | routed |
 | vc_top_margin, VDD − VC at 10 nA (own row) | ≥ 0.2 V | 0.307 V | ff_hot | extracted log cell |
 | vc_floor_margin, VC over the OTA floor at 1 µA (own row) | ≥ 0.1 V | 0.230 V | ss_cold | extracted log cell |
