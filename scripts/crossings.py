@@ -52,7 +52,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 #  Runs
 # -----------------------------------------------------------------------------
 
-def configuration():
+def configuration(out=OUT, file_name="crossings.toml"):
     text = (ROOT / "signoff" / "seslog.toml").read_text()
     lines = [text, "", "# crossings, written by scripts/crossings.py"]
     for name, process, vdd, temp, passives, _ in CROSSINGS:
@@ -61,8 +61,8 @@ def configuration():
         if passives:
             lines += [f'res     = "{passives}"', f'cap     = "{passives}"']
         lines.append("")
-    OUT.mkdir(parents=True, exist_ok=True)
-    path = OUT / "crossings.toml"
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / file_name
     path.write_text("\n".join(lines))
     return path
 

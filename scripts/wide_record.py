@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from crossings import CROSSINGS                           # noqa: E402
+from crossings import CROSSINGS, configuration            # noqa: E402
 from seslog.measure import read_table                     # noqa: E402
 from seslog.records import BAND_DB, band_range, error_at, law_error_db   # noqa: E402
 
@@ -46,22 +46,6 @@ POINT_TITLES = ("1 nA", "3 nA", "10 nA", "1 uA", "3 uA", "10 uA")
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-
-def configuration(out):
-    """Scratch copy of signoff/seslog.toml with the crossings as extra corners."""
-    text = (ROOT / "signoff" / "seslog.toml").read_text()
-    lines = [text, "", "# crossings, written by scripts/wide_record.py"]
-    for name, process, vdd, temp, passives, _ in CROSSINGS:
-        lines += ["[[corner]]", f'name    = "{name}"', f'process = "{process}"',
-                  f"vdd     = {vdd}", f"temp    = {temp}"]
-        if passives:
-            lines += [f'res     = "{passives}"', f'cap     = "{passives}"']
-        lines.append("")
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / "wide.toml"
-    path.write_text("\n".join(lines))
-    return path
-
 
 def run(config, corner, out):
     folder = out / "runs" / corner
@@ -153,7 +137,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     out = arguments.out.resolve()
 
-    config = configuration(out)
+    config = configuration(out, "wide.toml")
     command = f"signoff sim {config.relative_to(ROOT)} {BENCH} --corner CORNER"
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     results, failures = {}, []
