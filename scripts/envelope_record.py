@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import run_model                               # noqa: E402
 from seslog.measure import read_table                     # noqa: E402
-from seslog.records import BAND_DB, step_figures          # noqa: E402
+from seslog.records import BAND_DB, failure_notes, step_figures   # noqa: E402
 
 OUT   = ROOT / "build" / "records" / "envelope"
 TABLE = ROOT / "doc" / "envelope_table.rst"
@@ -181,9 +181,7 @@ def write_table(results, failures, model_command, model_stamp, command, stamp, t
             row = results[code][index]
             lines += [f"     - {decibels(row['mean_error_db'], BAND_DB)}", f"     - {settle(row['settle_s'])}",
                       f"     - {decibels(row['ripple_db'])}", f"     - {decibels(row['drift_db'])}"]
-    if failures:
-        lines += ["", "These runs failed, and their rows above hold no figures:", ""]
-        lines += [f"- alpha {label}: {reason}" for label, reason in failures]
+    lines += failure_notes((f"alpha {label}", reason) for label, reason in failures)
     table.write_text("\n".join(lines) + "\n")
 
 

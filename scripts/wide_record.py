@@ -20,7 +20,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from crossings import CROSSINGS, configuration            # noqa: E402
 from seslog.measure import read_table                     # noqa: E402
-from seslog.records import BAND_DB, band_range, error_at, law_error_db   # noqa: E402
+from seslog.records import (BAND_DB, band_range, error_at, failure_notes,  # noqa: E402
+                            law_error_db)
 
 OUT   = ROOT / "build" / "records" / "wide"
 TABLE = ROOT / "doc" / "wide_table.rst"
@@ -123,9 +124,7 @@ def write_table(results, failures, command, stamp, table=TABLE):
             else:
                 low, high, low_is_end, high_is_end = band
                 lines += [f"     - {edge(low, low_is_end, '<=')}", f"     - {edge(high, high_is_end, '>=')}"]
-    if failures:
-        lines += ["", "These runs failed, and their rows above hold no figures:", ""]
-        lines += [f"- {corner}: {reason}" for corner, reason in failures]
+    lines += failure_notes(failures)
     table.write_text("\n".join(lines) + "\n")
 
 

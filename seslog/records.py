@@ -159,3 +159,12 @@ def step_figures(time, iin, iout, alpha, start, end, envelope, depth, frequency,
     late = np.nonzero(outside)[0]
     figures["settle_s"] = 0.0 if late.size == 0 else float(time[late[-1]] - start)
     return figures
+
+
+def failure_notes(failures):
+    """Closing lines of a record table for the runs that failed, as (name, reason) pairs."""
+    failures = list(failures)
+    if not failures:
+        return []
+    return (["", "These runs failed, and their rows above hold no figures:", ""]
+            + [f"- {name}: {reason}" for name, reason in failures])

@@ -192,3 +192,13 @@ def test_envelope_table_marks_dead_output(tmp_path):
     envelope_record.write_table({1: rows}, [], "model", "today", "cmd", "today", table)
     text = table.read_text()
     assert "no output (missed)" in text and "not settled (missed)" in text
+
+
+def test_failure_notes_lists_each_failed_run():
+    notes = records.failure_notes(iter([("tt", "exit 1"), ("ff_hot", "no table")]))
+    assert notes[-2:] == ["- tt: exit 1", "- ff_hot: no table"]
+    assert "failed" in notes[1]
+
+
+def test_failure_notes_empty_without_failures():
+    assert records.failure_notes(iter([])) == []

@@ -34,7 +34,7 @@ EN, ASEL[1:0] ──► seslog_ctrl ──► ON, ONB, U1, U2 ──► switches
 ## Results
 
 The table gives every row of the locked limits and of the project's own with its measured worst
-case, from the sign-off run `signoff run signoff/seslog.toml` at the corners tt (1.8 V, 27 °C),
+case, from the sign-off run `signoff run signoff/seslog.toml` of 2026-12-24 (04:02 UTC) at the corners tt (1.8 V, 27 °C),
 ss_cold (1.62 V, 0 °C, high R and C) and ff_hot (1.98 V, 70 °C, low R and C). The log cell is
 simulated from its extracted layout (capacitance only) and the other leaves and the control decoder
 (synthesised to sky130_fd_sc_hd cells) from their schematic netlists. The drawn cell has its own
