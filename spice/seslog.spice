@@ -24,8 +24,9 @@ xantilog  VDD VSS VG IW FB VCO TA1 TA2 TA3 TA4                         seslog_lo
 * output stage and loop compensation
 xout      VDD VSS VCS FB IOUT VCP TF ON RUNB RUN                       seslog_outstage
 
-* release of the output after wake-up
-xstart    VDD VSS TT NG ON ONB RUN RUNB                                seslog_start
+* release of the output after wake-up or power-up
+xpor      VDD VSS NG ONB POR PORB                                      seslog_por
+xstart    VDD VSS TT NG ON ONB POR PORB RUN RUNB                       seslog_start
 
 .ends seslog_core
 

@@ -19,8 +19,8 @@ on the slow ramp, 0.8 uA at tt} 720 50 0 0 0.18 0.18 {layer=8}
 T {equal widths put Vm 1.0 to 1.25 V
 under VDD at every corner} 720 350 0 0 0.18 0.18 {layer=8}
 T {Release latch} 1100 -60 0 0 0.3 0.3 {}
-T {NOR of ONB and RUNBI drives RUNI,
-L = 0.5 for pA leakage} 1180 50 0 0 0.18 0.18 {layer=8}
+T {NOR of ONB, POR and RUNBI drives
+RUNI, L = 0.5 for pA leakage} 1180 50 0 0 0.18 0.18 {layer=8}
 T {minimum width, only gates load
 the latch nodes} 1180 450 0 0 0.18 0.18 {layer=8}
 T {NOR of DET and RUNI drives RUNBI} 1880 50 0 0 0.18 0.18 {layer=8}
@@ -40,6 +40,14 @@ T {Kept until the cell is drawn.} 100 734 0 0 0.18 0.18 {layer=8}
 T {wire load estimate} 240 840 0 0 0.18 0.18 {layer=8}
 T {latch nodes, wire load estimate; without them a
 long time step let the transient jump the latch} 840 840 0 0 0.18 0.18 {layer=8}
+T {Power-on clear} 4000 -60 0 0 0.3 0.3 {}
+T {POR in series with the NOR's
+pull-up, so the latch cannot set
+while the supply detector holds} 4180 50 0 0 0.18 0.18 {layer=8}
+T {POR clears RUNI like ONB} 4180 250 0 0 0.18 0.18 {layer=8}
+T {precharges TMR while the supply
+detector holds; MPR alone is off
+when EN is high during a ramp} 4180 450 0 0 0.18 0.18 {layer=8}
 N 220 -230 220 -260 {}
 N 220 -170 220 -140 {}
 N 180 -200 150 -200 {}
@@ -118,6 +126,18 @@ N 800 830 800 800 {}
 N 800 890 800 920 {}
 N 1100 830 1100 800 {}
 N 1100 890 1100 920 {}
+N 4120 70 4120 40 {}
+N 4120 130 4120 160 {}
+N 4080 100 4040 100 {}
+N 4120 100 4160 100 {}
+N 4120 270 4120 240 {}
+N 4120 330 4120 360 {}
+N 4080 300 4040 300 {}
+N 4120 300 4160 300 {}
+N 4120 470 4120 440 {}
+N 4120 530 4120 560 {}
+N 4080 500 4040 500 {}
+N 4120 500 4160 500 {}
 C {devices/iopin.sym} -100 0 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -100 40 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -100 80 0 0 {name=p3 lab=TT}
@@ -126,6 +146,8 @@ C {devices/ipin.sym} -100 120 0 0 {name=p4 lab=ON}
 C {devices/ipin.sym} -100 160 0 0 {name=p5 lab=ONB}
 C {devices/opin.sym} -100 200 0 0 {name=p6 lab=RUN}
 C {devices/opin.sym} -100 240 0 0 {name=p7 lab=RUNB}
+C {devices/ipin.sym} -100 280 0 0 {name=p10 lab=POR}
+C {devices/ipin.sym} -100 320 0 0 {name=p11 lab=PORB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=MCL
 W=1
 L=1
@@ -226,7 +248,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 40 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 40 0 1 {name=l15 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 1120 160 0 1 {name=l16 sig_type=std_logic lab=NA}
 C {devices/lab_pin.sym} 1040 100 0 0 {name=l17 sig_type=std_logic lab=ONB}
 C {devices/lab_pin.sym} 1160 100 0 1 {name=l18 sig_type=std_logic lab=VDD}
@@ -472,3 +494,57 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1100 800 0 1 {name=l96 sig_type=std_logic lab=RUNBI}
 C {devices/lab_pin.sym} 1100 920 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 100 0 0 {name=MAP0
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4120 40 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4120 160 0 1 {name=l101 sig_type=std_logic lab=NP}
+C {devices/lab_pin.sym} 4040 100 0 0 {name=l102 sig_type=std_logic lab=POR}
+C {devices/lab_pin.sym} 4160 100 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 300 0 0 {name=MAN0
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4120 240 0 1 {name=l104 sig_type=std_logic lab=RUNI}
+C {devices/lab_pin.sym} 4120 360 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4040 300 0 0 {name=l106 sig_type=std_logic lab=POR}
+C {devices/lab_pin.sym} 4160 300 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 500 0 0 {name=MPP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4120 440 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4120 560 0 1 {name=l109 sig_type=std_logic lab=TT}
+C {devices/lab_pin.sym} 4040 500 0 0 {name=l110 sig_type=std_logic lab=PORB}
+C {devices/lab_pin.sym} 4160 500 0 1 {name=l111 sig_type=std_logic lab=VDD}
