@@ -12,15 +12,16 @@ import numpy as np
 #  Defaults
 # -----------------------------------------------------------------------------
 
-IX             = 100e-9     # A, input normalization current
-IW             = 100e-9     # A, output weight current
-FIT_LOW        = 30e-9      # A
-FIT_HIGH       = 300e-9     # A
-END_TOLERANCE  = 1e-9       # relative, on the fit range ends
-FIT_POINTS     = 3
-DROP_DB        = 3.0
-FINAL_WINDOW   = 0.02       # share of the record used for the final value
-OFF_FRACTION   = 0.01       # highest output before the wake-up, share of the ideal
+IX              = 100e-9      # A, input normalization current
+IW              = 100e-9      # A, output weight current
+FIT_LOW         = 30e-9       # A
+FIT_HIGH        = 300e-9      # A
+END_TOLERANCE   = 1e-9        # relative, on the fit range ends
+FIT_POINTS      = 3
+DROP_DB         = 3.0
+FINAL_WINDOW    = 0.02        # share of the record used for the final value
+OFF_FRACTION    = 0.01        # highest output before the wake-up, share of the ideal
+UNPOWERED_SHARE = 0.1         # early share of a supply ramp in which nothing conducts
 
 
 # -----------------------------------------------------------------------------
@@ -356,7 +357,8 @@ def overshoot_db(time, value, t_start):
     return float(20 * np.log10(value[time >= t_start].max() / final))
 
 
-def check_wakeup(time, value, t_start, expected, tolerance_db=1.0, off_fraction=OFF_FRACTION):
+def check_wakeup(time, value, t_start, expected, tolerance_db=1.0, off_fraction=OFF_FRACTION,
+                 event="the wake-up"):
     """Raise unless the record starts off and ends within tolerance of expected.
 
     A wake-up that never happens, or one that settles on a wrong value, would
@@ -372,10 +374,10 @@ def check_wakeup(time, value, t_start, expected, tolerance_db=1.0, off_fraction=
     # a sample that falls on t_start by rounding is taken as after it
     before = time < t_start - 1e-9 * (time[-1] - time[0])
     if not before.any():
-        raise ValueError(f"no sample before the wake-up at {t_start:g} s")
+        raise ValueError(f"no sample before {event} at {t_start:g} s")
     highest = float(np.abs(value[before]).max())
     if highest > off_fraction * expected:
-        raise ValueError(f"output {highest:g} before the wake-up is above the power-down "
+        raise ValueError(f"output {highest:g} before {event} is above the power-down "
                          f"level ({off_fraction:g} of {expected:g})")
 
     final = final_value(time, value)
@@ -384,3 +386,14 @@ def check_wakeup(time, value, t_start, expected, tolerance_db=1.0, off_fraction=
     error = 20 * math.log10(final / expected)
     if abs(error) > tolerance_db:
         raise ValueError(f"final value {final:g} is {error:+.2f} dB from the ideal {expected:g}")
+
+
+def check_powerup(time, value, ramp_end, expected, tolerance_db=1.0, off_fraction=OFF_FRACTION):
+    """Raise unless the record starts unpowered and ends within tolerance of expected.
+
+    The output must be off over the first UNPOWERED_SHARE of the supply ramp,
+    where the supply is still under every threshold of the macro.
+    """
+    ramp_end = _scalar("ramp_end", ramp_end, positive=True)
+    check_wakeup(time, value, UNPOWERED_SHARE * ramp_end, expected, tolerance_db, off_fraction,
+                 event=f"{UNPOWERED_SHARE:g} of the supply ramp")

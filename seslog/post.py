@@ -25,6 +25,11 @@ AC_FILES        = ("ac_asel0.txt", "ac_asel1.txt", "ac_asel2.txt")
 WAKEUP_FILE     = "wakeup_asel{code}_{level}.txt"
 WAKEUP_LEVELS   = ("10n", "100n", "1u")
 SETTLE_LEVEL    = "100n"             # the wake-up time is held at this input
+POWERUP_FILE    = "powerup_{ramp}_asel{code}_{level}.txt"
+POWERUP_RAMPS   = ("10u", "1m")
+POWERUP_CODES   = (1, 2)             # alpha 1/2 and 1
+HOLD_SUPPLY_V   = 0.6                # V, the logic works above this and the detector must hold
+POWERUP_OFF     = 0.05               # highest output early in the ramp, share of the ideal
 SPAN_LOW        = 10e-9              # A, transfer sweep must reach down to this
 SPAN_HIGH       = 1e-6               # A, and up to this
 SPAN_TOLERANCE  = 1e-6               # relative
@@ -107,15 +112,27 @@ def ac(arguments, folder):
     return figures
 
 
-def _current(label):
+def _scaled(label, what, suffixes):
     text = label.strip().lower()
-    for suffix, scale in (("n", 1e-9), ("u", 1e-6)):
+    for suffix, scale in suffixes:
         if text.endswith(suffix):
             try:
-                return float(text[:-1]) * scale
+                value = float(text[:-1]) * scale
             except ValueError:
                 break
-    raise ValueError(f"input level {label!r} is not a number in n or u")
+            if math.isfinite(value) and value > 0:
+                return value
+            break
+    units = " or ".join(suffix for suffix, _ in suffixes)
+    raise ValueError(f"{what} {label!r} is not a positive number in {units}")
+
+
+def _current(label):
+    return _scaled(label, "input level", (("n", 1e-9), ("u", 1e-6)))
+
+
+def _duration(label):
+    return _scaled(label, "ramp time", (("u", 1e-6), ("m", 1e-3)))
 
 
 def wakeup(arguments, folder):
@@ -144,6 +161,58 @@ def wakeup(arguments, folder):
     return ([("settle_us", value) for value in settles]
             + [("overshoot_db", value) for value in overshoots]
             + [("loop_settle_us", value) for value in loop_settles])
+
+
+def detector_release_v(supply, porb, hold_supply=HOLD_SUPPLY_V):
+    """Supply at the sample from which PORB stays above half the supply to the end.
+
+    The detector must have held PORB low at some sample above hold_supply, or
+    it never held the output at all.
+    """
+    high = porb > supply / 2
+    if not high[-1]:
+        raise ValueError(f"PORB ends at {porb[-1]:g} V with the supply at {supply[-1]:g} V, "
+                         "the supply detector never released")
+    held = ~high & (supply > hold_supply)
+    if not held.any():
+        raise ValueError(f"PORB was never low with the supply above {hold_supply:g} V, "
+                         "the supply detector never held")
+    low = np.nonzero(~high)[0]
+    return float(supply[low[-1] + 1])
+
+
+def powerup(arguments, folder):
+    overshoots = []
+    settles = []
+    releases = []
+    for ramp in arguments.ramps:
+        ramp_end = _duration(ramp)
+        for code in arguments.codes:
+            if not 0 <= code < len(ALPHAS):
+                raise ValueError(f"ASEL code {code} is not one of 0 to {len(ALPHAS) - 1}")
+            for level in arguments.levels:
+                path = folder / arguments.file.format(ramp=ramp, code=code, level=level)
+                table = measure.read_table(path, [arguments.time, arguments.iout,
+                                                  arguments.supply, arguments.porb])
+                time, iout = table[arguments.time], table[arguments.iout]
+                expected = float(measure.ideal_output([_current(level)], ALPHAS[code])[0])
+                with _Source(path):
+                    releases.append(detector_release_v(table[arguments.supply],
+                                                       table[arguments.porb]))
+                    if time[-1] <= ramp_end:
+                        raise ValueError(f"record ends at {time[-1]:g} s, before the end of "
+                                         f"the ramp at {ramp_end:g} s")
+                    # A 10 us ramp couples about 0.12 nA into IOUT through the junctions on
+                    # the pin, over 1 % of the ideal 10 nA at alpha 1, so the bound is 5 %.
+                    measure.check_powerup(time, iout, ramp_end, expected, SETTLE_DB, POWERUP_OFF)
+                    overshoots.append(measure.overshoot_db(time, iout, time[0]))
+
+                    # settled against the law, not against the record's own end
+                    settle = measure.settle_time(time, iout, ramp_end, SETTLE_DB, final=expected)
+                    settles.append(settle * 1e6)
+    return ([("overshoot_db", value) for value in overshoots]
+            + [("settle_us", value) for value in settles]
+            + [("detector_release_v", value) for value in releases])
 
 
 # -----------------------------------------------------------------------------
@@ -189,6 +258,21 @@ def _parser():
     bench.add_argument("--iout", default="iout", help="output current column")
     bench.add_argument("--vc", default="vc", help="loop node voltage column")
     bench.set_defaults(run=wakeup)
+
+    bench = benches.add_parser("powerup", parents=[common], help="output after a supply ramp")
+    bench.add_argument("--file", default=POWERUP_FILE,
+                       help="data file pattern with {ramp}, {code} and {level}")
+    bench.add_argument("--ramps", nargs="+", default=list(POWERUP_RAMPS),
+                       help="supply ramp times of the records, as 10u or 1m")
+    bench.add_argument("--codes", nargs="+", type=int, default=list(POWERUP_CODES),
+                       help="ASEL codes of the records")
+    bench.add_argument("--levels", nargs="+", default=list(WAKEUP_LEVELS),
+                       help="input levels of the records, as 10n or 1u")
+    bench.add_argument("--time", default="time", help="time column")
+    bench.add_argument("--iout", default="iout", help="output current column")
+    bench.add_argument("--supply", default="supply_v", help="supply voltage column")
+    bench.add_argument("--porb", default="porb", help="supply detector output column")
+    bench.set_defaults(run=powerup)
     return parser
 
 

@@ -392,6 +392,29 @@ def test_wakeup_check_not_from_powerdown():
         measure.check_wakeup(TIME, wake_step(), 0.0, 100e-9)
 
 
+def test_powerup_check():
+    time = np.arange(1221) * 0.5e-6
+    value = np.where(time < 130e-6, 0.0, 100e-9)
+    measure.check_powerup(time, value, 10e-6, 100e-9)
+    measure.check_powerup(time, value * 0.9, 10e-6, 100e-9)      # -0.92 dB
+    with pytest.raises(ValueError, match="from the ideal"):
+        measure.check_powerup(time, value * 0.88, 10e-6, 100e-9)
+    with pytest.raises(ValueError, match="from the ideal"):
+        measure.check_powerup(time, value * 2, 10e-6, 100e-9)
+    with pytest.raises(ValueError, match="not positive"):
+        measure.check_powerup(time, np.zeros(time.size), 10e-6, 100e-9)
+
+
+def test_powerup_check_not_unpowered():
+    time = np.arange(1221) * 0.5e-6
+    with pytest.raises(ValueError, match="supply ramp"):
+        measure.check_powerup(time, np.full(time.size, 100e-9), 10e-6, 100e-9)
+    with pytest.raises(ValueError, match="no sample before"):
+        measure.check_powerup(time[2:], np.full(time.size - 2, 100e-9), 10e-6, 100e-9)
+    with pytest.raises(ValueError, match="not positive"):
+        measure.check_powerup(time, np.full(time.size, 100e-9), 0.0, 100e-9)
+
+
 def test_overshoot_known_peak():
     value = wake_step()
     value[400:421] = 150e-9

@@ -82,6 +82,47 @@ def wakeup_file(folder, value=None, code=1, level="100n", vc=None):
                         {"time": TIME, "iout": record, "vc": loop})
 
 
+POWERUP_RAMPS = {"10u": (10e-6, 0.5e-6, 1221), "1m": (1e-3, 1e-6, 1601)}
+
+
+def powerup_time(ramp):
+    _, step, count = POWERUP_RAMPS[ramp]
+    return np.arange(count) * step
+
+
+def powerup_record(ramp, level, alpha):
+    """Held until 130 us after a 10 us ramp, released at 0.9 ms on a 1 ms ramp."""
+    time = powerup_time(ramp)
+    ideal = 100e-9 * (WAKEUP_LEVELS[level] / 100e-9) ** alpha
+    release = 130e-6 if ramp == "10u" else 900e-6
+    return np.where(time < release, 0.0, ideal)
+
+
+def powerup_supply(ramp):
+    return 1.8 * np.minimum(powerup_time(ramp) / POWERUP_RAMPS[ramp][0], 1.0)
+
+
+def powerup_porb(ramp):
+    """Detector output, low until the supply reaches 1.3 V."""
+    supply = powerup_supply(ramp)
+    return np.where(supply >= 1.3, supply, 0.0)
+
+
+def powerup_files(folder, value=None, ramp="10u", code=2, level="100n", porb=None):
+    """Twelve power-up records on the ideal law; value and porb replace one of them."""
+    for name in POWERUP_RAMPS:
+        for index, alpha in ((1, 0.5), (2, 1.0)):
+            for current in WAKEUP_LEVELS:
+                record = powerup_record(name, current, alpha)
+                detector = powerup_porb(name)
+                if (name, index, current) == (ramp, code, level):
+                    record = record if value is None else value
+                    detector = detector if porb is None else porb
+                write_table(folder / f"powerup_{name}_asel{index}_{current}.txt",
+                            {"time": powerup_time(name), "iout": record,
+                             "supply_v": powerup_supply(name), "porb": detector})
+
+
 def run_post(folder, *arguments):
     # One BLAS thread each, because numpy otherwise starts one per core on import.
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
@@ -187,6 +228,65 @@ def test_wakeup_loop_settle_after_output(tmp_path):
     found = figures(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
     assert values(found, "loop_settle_us")[6] == pytest.approx(70.0, abs=1e-6)
     assert values(found, "settle_us") == [pytest.approx(32.0, abs=1e-6)] * 3
+
+
+def test_powerup(tmp_path):
+    powerup_files(tmp_path)
+    found = figures(run_post(tmp_path, "powerup"))
+    assert [name for name, _ in found] == (["overshoot_db"] * 12 + ["settle_us"] * 12
+                                           + ["detector_release_v"] * 12)
+    assert values(found, "overshoot_db") == [pytest.approx(0.0, abs=1e-9)] * 12
+    assert values(found, "settle_us") == ([pytest.approx(119.5, abs=1e-6)] * 6
+                                          + [pytest.approx(0.0, abs=1e-9)] * 6)
+    assert values(found, "detector_release_v") == ([pytest.approx(1.35, abs=1e-6)] * 6
+                                                   + [pytest.approx(1.3014, abs=1e-6)] * 6)
+
+
+def test_powerup_detector_release_lands_on_its_case(tmp_path):
+    # released at 1.53 V in the second case, after a chatter at 1.2 V
+    supply = powerup_supply("10u")
+    porb = np.where(supply >= 1.53, supply, 0.0)
+    porb[(supply >= 1.2) & (supply < 1.3)] = 1.8
+    powerup_files(tmp_path, code=1, level="100n", porb=porb)
+    found = values(figures(run_post(tmp_path, "powerup")), "detector_release_v")
+    expected = [1.35] * 6 + [1.3014] * 6
+    expected[1] = 1.53
+    assert found == [pytest.approx(value, abs=1e-6) for value in expected]
+
+
+def test_powerup_burst_lands_on_its_case(tmp_path):
+    # alpha 1 and 100 nA after the 10 us ramp: +3.52 dB until 150 us, then the law
+    time = powerup_time("10u")
+    value = powerup_record("10u", "100n", 1.0)
+    value[(time >= 140e-6) & (time <= 150e-6)] = 150e-9
+    powerup_files(tmp_path, value)
+    # alpha 1/2 and 10 nA after the 1 ms ramp: 26 uA at 0.3 ms (+58.3 dB), 2 dB low until 1.05 ms
+    time = powerup_time("1m")
+    other = powerup_record("1m", "10n", 0.5)
+    other[(time >= 300e-6) & (time < 310e-6)] = 26e-6
+    other[(time >= 950e-6) & (time < 1.05e-3)] = 0.79 * 100e-9 * 0.1 ** 0.5
+    write_table(tmp_path / "powerup_1m_asel1_10n.txt",
+                {"time": time, "iout": other, "supply_v": powerup_supply("1m"),
+                 "porb": powerup_porb("1m")})
+
+    found = figures(run_post(tmp_path, "powerup"))
+    peak = 20 * np.log10(26e-6 / (100e-9 * 0.1 ** 0.5))
+    overshoot = [0.0] * 12
+    overshoot[4] = 20 * np.log10(1.5)
+    overshoot[6] = peak
+    settle = [119.5] * 6 + [0.0] * 6
+    settle[4] = 140.0
+    settle[6] = 49.0
+    assert values(found, "overshoot_db") == [pytest.approx(value, abs=1e-4) for value in overshoot]
+    assert values(found, "settle_us") == [pytest.approx(value, abs=1e-6) for value in settle]
+
+
+def test_powerup_other_cases(tmp_path):
+    powerup_files(tmp_path)
+    found = figures(run_post(tmp_path, "powerup", "--ramps", "1m", "--codes", "2",
+                             "--levels", "1u", "10n"))
+    assert len(found) == 6
+    assert values(found, "settle_us") == [pytest.approx(0.0, abs=1e-9)] * 2
 
 
 # -----------------------------------------------------------------------------
@@ -340,3 +440,71 @@ def test_wakeup_needs_start(tmp_path):
 
 def test_unknown_bench(tmp_path):
     assert_fails(run_post(tmp_path, "noise"))
+
+
+def test_powerup_dead_output(tmp_path):
+    powerup_files(tmp_path, np.zeros(powerup_time("10u").size))
+    assert_fails(run_post(tmp_path, "powerup"))
+
+
+def test_powerup_held_output(tmp_path):
+    powerup_files(tmp_path, np.full(powerup_time("1m").size, 2e-12), ramp="1m", code=1)
+    assert_fails(run_post(tmp_path, "powerup"))
+
+
+def test_powerup_stuck_high(tmp_path):
+    # released on time, but at twice the law, +6 dB
+    powerup_files(tmp_path, 2 * powerup_record("10u", "1u", 0.5), code=1, level="1u")
+    assert_fails(run_post(tmp_path, "powerup"))
+
+
+def test_powerup_not_from_unpowered(tmp_path):
+    powerup_files(tmp_path, np.full(powerup_time("1m").size, 100e-9), ramp="1m")
+    assert_fails(run_post(tmp_path, "powerup"))
+
+
+def test_powerup_missing_record(tmp_path):
+    powerup_files(tmp_path)
+    (tmp_path / "powerup_1m_asel2_1u.txt").unlink()
+    assert_fails(run_post(tmp_path, "powerup"))
+
+
+def test_powerup_garbled_line(tmp_path):
+    powerup_files(tmp_path)
+    path = tmp_path / "powerup_10u_asel1_10n.txt"
+    lines = path.read_text().splitlines()
+    lines[700] = lines[700].replace("e-", "e-O", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_post(tmp_path, "powerup"))
+
+
+def test_powerup_record_ends_in_the_ramp(tmp_path):
+    powerup_files(tmp_path)
+    write_table(tmp_path / "powerup_1m_asel1_100n.txt",
+                {"time": powerup_time("1m")[:900], "iout": np.zeros(900),
+                 "supply_v": powerup_supply("1m")[:900], "porb": powerup_porb("1m")[:900]})
+    assert_fails(run_post(tmp_path, "powerup"))
+
+
+@pytest.mark.parametrize("arguments", [["--ramps", "10us"], ["--ramps", "0u"],
+                                       ["--codes", "3"], ["--levels", "100"]])
+def test_powerup_bad_arguments(tmp_path, arguments):
+    powerup_files(tmp_path)
+    assert_fails(run_post(tmp_path, "powerup", *arguments))
+
+
+def test_powerup_detector_never_held(tmp_path):
+    powerup_files(tmp_path, ramp="1m", code=1, level="10n", porb=powerup_supply("1m"))
+    assert_fails(run_post(tmp_path, "powerup"))
+
+
+def test_powerup_detector_never_released(tmp_path):
+    powerup_files(tmp_path, ramp="10u", code=2, level="1u",
+                  porb=np.zeros(powerup_time("10u").size))
+    assert_fails(run_post(tmp_path, "powerup"))
+
+
+def test_powerup_detector_column_missing(tmp_path):
+    powerup_files(tmp_path)
+    edit(tmp_path / "powerup_1m_asel1_1u.txt", " porb ", " por ")
+    assert_fails(run_post(tmp_path, "powerup"))
