@@ -442,6 +442,20 @@ def test_unknown_bench(tmp_path):
     assert_fails(run_post(tmp_path, "noise"))
 
 
+@pytest.mark.parametrize("early, passes", [(0.12e-9, True), (0.6e-9, False)])
+def test_powerup_coupling_early_in_the_ramp(tmp_path, early, passes):
+    # 10 nA at alpha 1: 1.2 % of the ideal passes the 5 % bound, 6 % does not
+    time = powerup_time("10u")
+    value = powerup_record("10u", "10n", 1.0)
+    value[(time > 0) & (time < 1e-6)] = early
+    powerup_files(tmp_path, value, level="10n")
+    result = run_post(tmp_path, "powerup")
+    if passes:
+        assert len(figures(result)) == 36
+    else:
+        assert_fails(result)
+
+
 def test_powerup_dead_output(tmp_path):
     powerup_files(tmp_path, np.zeros(powerup_time("10u").size))
     assert_fails(run_post(tmp_path, "powerup"))
