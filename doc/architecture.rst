@@ -175,30 +175,31 @@ after EN:
 
 The delay scales with C·(VDD − Vm)/I, where Vm is the inverter's threshold. Over the corners and
 crossings the block bench gives 0.85 to 1.17 times its value at tt. Inside the macro the bias takes
-about 15 us to come up, and the supply detector below lets the timer start only once its own
-mirror has followed the bias. The output is within 1 dB of its final value 128 to 134 us after EN at
-the three sign-off corners (12.5 to 13.5 us later than without the detector),
-behind a loop that settles in 63 to 99 us (VC within 5 mV of its final value). The wakeup bench
-prints the output's peak over its final value (overshoot_db, limit +3 dB) at each α and at 10 nA,
-100 nA and 1 uA, and the internal settle time of VC (loop_settle_us).
+about 15 us to come up, and the supply detector below lets the timer start only once its own mirror
+has followed the bias. The output is within 1 dB of its final value 128 to 134 us after EN at the
+three sign-off corners (12.5 to 13.5 us later than without the detector, wakeup bench with the log
+cell extracted), behind a loop that settles in 63 to 99 us (VC within 5 mV of its final value). The
+wakeup bench prints the output's peak over its final value (overshoot_db, limit +3 dB) at each α and
+at 10 nA, 100 nA and 1 uA, and the internal settle time of VC (loop_settle_us).
 
 A supply ramp with EN already high needs a clear of its own. TMR starts at VSS and MPR is off once
 ON follows the rising EN, so without one the timer read as expired and the latch set as soon as the
 logic had supply, and the loop's start-up burst reached IOUT. A supply detector, the leaf
 seslog_por, therefore holds the latch cleared and TMR at VDD until VDD exceeds NG plus the
 source-gate voltage of a pfet_01v8 XMTH (W = 4, L = 0.5) carrying a 12.5 nA sink of four bias units.
-XMTH takes its current from a local pfet mirror of a second 12.5 nA sink, so nothing in the
-detector conducts until the bias is up, and a 50 fF MIM capacitor keeps its node X at VSS until
-then. While X is low the detector drives POR, a third input of the clearing NOR in series with its
-pull-up, and PORB, the gate of the precharge pfet XMPP. It releases at 1.33 V at tt, 1.44 V at
-ss_cold and 1.17 V at ff_hot (block bench por), under the lowest supply of each corner, and the
-timer then runs its full delay from VDD. On a 1 ms ramp the output is therefore released at 1.49 V
-at tt, 1.61 V at ss_cold and 1.31 V at ff_hot, where the signal path is already within 1.6 dB of
-its law and moves only towards it. In power-down ONB pulls X to VSS and NG is off, so the detector
-draws 10 to 19 pA, and running it draws 26 nA. The powerup bench ramps VDD and the bench reference
-from 0 in 10 us and in 1 ms with EN and ASEL tied to the supply, and prints the output's peak over
-its final value (row powerup_overshoot, limit +3 dB) and the time from the end of the ramp to 1 dB
-of the law (row powerup_settle, limit 200 us).
+XMTH takes its current from a local pfet mirror of a second 12.5 nA sink, so nothing in the detector
+conducts until the bias is up, and a 50 fF MIM capacitor keeps its node X at VSS until then. While X
+is low the detector drives POR, a third input of the clearing NOR in series with its pull-up, and
+PORB, the gate of the precharge pfet XMPP. It releases at 1.33 V at tt, 1.44 V at ss_cold and 1.17 V
+at ff_hot (block bench por on the schematic), under the lowest supply of each corner, and the timer
+then runs its full delay from VDD. On a 1 ms ramp the output is therefore released at 1.49 V at tt,
+1.61 V at ss_cold and 1.31 V at ff_hot, where the signal path is already within 1.6 dB of its final
+value and moves only towards it (powerup bench, schematic leaves with the log cell extracted). In
+power-down ONB pulls X to VSS and NG is off, so the detector draws 10 to 19 pA, and running it draws
+26 nA (block bench por). The powerup bench ramps VDD and the bench reference from 0 in 10 us and in
+1 ms with EN and ASEL tied to the supply, and prints the output's peak over its final value (row
+powerup_overshoot, limit +3 dB) and the time from the end of the ramp to 1 dB of the law (row
+powerup_settle, limit 200 us).
 
 A scratch variant with the mute on the output cascode's gate failed. The lvt cascode passed up to
 85 nA with its gate at its source at ff_hot, and the timer released at 72 to 94 us, before the loop

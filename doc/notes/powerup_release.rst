@@ -19,13 +19,14 @@ while the bias is still dead and draws leakage only in power-down. It releases a
 so a 1 ms ramp releases the output at 1.31 to 1.61 V, where the signal path is within 1.6 dB of its
 final value and only moves towards it. After the mend the worst peaks are +1.51 dB at tt, +1.58 dB
 at ss_cold and +2.46 dB at ff_hot, and the output is within 1 dB of the law 120 to 130 us after
-the end of a 10 us ramp.
+the end of a 10 us ramp (powerup bench, schematic leaves with the log cell extracted).
 
 Three faults of the first tries are worth keeping:
 
-- The detector's mirror first used bias-tree pfet units (W = 4, L = 8). Their 0.8 pF of gate on a
-  12.5 nA diode delayed the detector's release by about 40 us after the bias, and the output's
-  release by as much. Units of W = 1, L = 4 bring the delay down to a few us.
+- The detector's mirror first used bias-tree pfet units (W = 4, L = 8). Their gate area on a
+  12.5 nA diode held PORB low until 52 us into a 10 us ramp at tt, and the output's release moved
+  out by as much (scratch run, still from the 1.8 V operating point of the next item). Units of
+  W = 1, L = 4 release PORB at 37 us (powerup bench).
 - ngspice takes a source's DC value for the operating point, not the value of its PWL at time 0.
   A ramp written only as a PWL therefore started from a circuit powered at 1.8 V. The bench sets
   the DC values of VDD and the reference supply to 0 as well.
