@@ -21,9 +21,11 @@ iprobe  0     vco dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * Middlebrook's double injection: T = (Tv*Ti - 1)/(Tv + Ti + 2)
-foreach level 10n 1u
+foreach level 10n 100n 1u
   alterparam iinput=$level
   reset
   alter vprobe acmag=1
@@ -37,13 +39,9 @@ foreach level 10n 1u
   let into_stage = -i(vprobe)
   let ti = (1 - into_stage)/into_stage
   let gain = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
-  let gain_db = db(gain)
-  let phase = 180/pi*cph(gain)
-  meas ac crossover when gain_db=0
-  meas ac phase_at_crossover find phase at=crossover
-  let margin = 180 + phase_at_crossover
-  echo "crossover_hz = $&crossover"
-  echo "phase_margin_deg = $&margin"
+  let gain_re = real(gain)
+  let gain_im = imag(gain)
+  wrdata loop_{$level}.txt gain_re gain_im
 end
 .endc
 .end

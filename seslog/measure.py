@@ -21,6 +21,10 @@ FIT_POINTS     = 3
 DROP_DB        = 3.0
 FINAL_WINDOW   = 0.02       # share of the record used for the final value
 OFF_FRACTION   = 0.01       # highest output before the wake-up, share of the ideal
+STEP_MIN_V     = 0.17       # V, least supply step the supply bench must make
+LEVEL_WINDOW   = 20e-6      # s, settled level before each supply edge and at the end
+LEVEL_BAND_V   = 1e-3       # V, supply taken as still on its level
+DC_PHASE_DEG   = 45.0       # a loop gain further from 0 degrees at its lowest frequency is not negative feedback
 
 
 # -----------------------------------------------------------------------------
@@ -384,3 +388,126 @@ def check_wakeup(time, value, t_start, expected, tolerance_db=1.0, off_fraction=
     error = 20 * math.log10(final / expected)
     if abs(error) > tolerance_db:
         raise ValueError(f"final value {final:g} is {error:+.2f} dB from the ideal {expected:g}")
+
+
+# -----------------------------------------------------------------------------
+#  Supply step
+# -----------------------------------------------------------------------------
+
+def supply_edges(time, supply, minimum=STEP_MIN_V):
+    """Times where the supply leaves one level for the other, in order.
+
+    The first level is the supply's first sample and the other the sample
+    farthest from it; a step smaller than minimum raises.
+    """
+    time, supply = _pair("time", time, "supply", supply, minimum=2)
+    _increasing("time", time)
+    minimum = _scalar("minimum", minimum, positive=True)
+    start = supply[0]
+    other = supply[int(np.argmax(np.abs(supply - start)))]
+    if abs(other - start) < minimum:
+        raise ValueError(f"supply moves by {abs(other - start):g} V, less than the {minimum:g} V step")
+
+    # each edge starts at the last sample still on the level it leaves
+    middle = 0.5 * (start + other)
+    above = supply > middle
+    crossings = np.nonzero(above[1:] != above[:-1])[0] + 1
+    edges = []
+    for index in crossings:
+        level = start if abs(supply[index - 1] - start) < abs(supply[index - 1] - other) else other
+        on_level = np.nonzero(np.abs(supply[:index] - level) <= LEVEL_BAND_V)[0]
+        if on_level.size == 0:
+            raise ValueError(f"supply never settles on {level:g} V before {time[index]:g} s")
+        edges.append(float(time[on_level[-1]]))
+    return edges
+
+
+def _settled_level(time, value, end, window, expected, tolerance_db, where):
+    inside = (time >= end - window) & (time <= end)
+    if inside.sum() < 2:
+        raise ValueError(f"fewer than two samples in the {window:g} s {where}")
+    level = float(value[inside].mean())
+    if level <= 0:
+        raise ValueError(f"output {level:g} {where} is not positive")
+    error = 20 * math.log10(level / expected)
+    if abs(error) > tolerance_db:
+        raise ValueError(f"output {level:g} {where} is {error:+.2f} dB from the ideal {expected:g}")
+    return level
+
+
+def supply_step_db(time, value, supply, expected, tolerance_db=1.0, window=LEVEL_WINDOW):
+    """Signed largest excursion after any supply edge, in dB against the level before it.
+
+    The level settled before each edge and at the end of the record must lie
+    within tolerance_db of expected, so a dead or wrong output cannot pass
+    with a flat record.
+    """
+    time, value = _pair("time", time, "value", value, minimum=2)
+    expected = _scalar("expected", expected, positive=True)
+    tolerance_db = _scalar("tolerance_db", tolerance_db, positive=True)
+    window = _scalar("window", window, positive=True)
+    edges = supply_edges(time, supply)
+    ends = edges[1:] + [float(time[-1])]
+
+    excursions = []
+    for edge, end in zip(edges, ends):
+        level = _settled_level(time, value, edge, window, expected, tolerance_db,
+                               f"before the supply edge at {edge:g} s")
+        after = (time > edge) & (time <= end)
+        if not after.any():
+            raise ValueError(f"no sample after the supply edge at {edge:g} s")
+        if (value[after] <= 0).any():
+            raise ValueError(f"output falls to zero or below after the supply edge at {edge:g} s")
+        excursions.append(worst(20 * np.log10(value[after] / level)))
+    _settled_level(time, value, time[-1], window, expected, tolerance_db, "at the end of the record")
+    return worst(excursions)
+
+
+def response_at(freq, magnitude, at):
+    """Magnitude at the frequency at, interpolated in log-log."""
+    freq, magnitude = _pair("freq", freq, "magnitude", magnitude, minimum=2)
+    _positive("freq", freq)
+    _positive("magnitude", magnitude)
+    _increasing("freq", freq)
+    at = _scalar("at", at, positive=True)
+    if not freq[0] <= at <= freq[-1]:
+        raise ValueError(f"{at:g} Hz lies outside the sweep ({freq[0]:g} Hz to {freq[-1]:g} Hz)")
+    return float(10 ** np.interp(math.log10(at), np.log10(freq), np.log10(magnitude)))
+
+
+# -----------------------------------------------------------------------------
+#  Loop gain
+# -----------------------------------------------------------------------------
+
+def loop_margin(freq, real, imag):
+    """Crossover frequency and phase margin of a loop gain given as real and imaginary parts.
+
+    The crossover is the first fall of |T| through 1, interpolated in log-log,
+    and the margin is 180 degrees plus the phase there, with the phase unwrapped
+    from the lowest frequency. The gain must start above 1 near 0 degrees.
+    """
+    freq, real = _pair("freq", freq, "real", real, minimum=2)
+    _, imag = _pair("freq", freq, "imag", imag, minimum=2)
+    _positive("freq", freq)
+    _increasing("freq", freq)
+    gain = real + 1j * imag
+    magnitude = np.abs(gain)
+    _positive("loop gain magnitude", magnitude)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > DC_PHASE_DEG:
+        raise ValueError(f"loop gain at {freq[0]:g} Hz has a phase of {phase[0]:.1f} degrees, "
+                         "not that of negative feedback")
+    if magnitude[0] <= 1:
+        raise ValueError(f"loop gain at {freq[0]:g} Hz is {magnitude[0]:g}, not above 1")
+
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise ValueError(f"loop gain never falls to 1 up to {freq[-1]:g} Hz")
+    upper = int(below[0])
+    lower = upper - 1
+    level = np.log10(magnitude)
+    share = level[lower] / (level[lower] - level[upper])
+    log_freq = np.log10(freq)
+    crossover = 10 ** (log_freq[lower] + share * (log_freq[upper] - log_freq[lower]))
+    phase_at = phase[lower] + share * (phase[upper] - phase[lower])
+    return float(crossover), float(180 + phase_at)

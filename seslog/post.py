@@ -31,6 +31,13 @@ SPAN_TOLERANCE  = 1e-6               # relative
 SETTLE_DB       = 1.0
 LOOP_BAND_V     = 5e-3               # V, band of the internal settle on VC
 LOOP_MOVE_V     = 0.05               # V, least travel of VC from its power-down level
+SUPPLY_FILE     = "supply_step.txt"
+REJECTION_FILE  = "supply_rejection.txt"
+SUPPLY_IIN      = 100e-9             # A, input of the supply bench
+SUPPLY_ALPHA    = 0.5
+REJECTION_AT    = ((1e3, "1k"), (10e3, "10k"), (100e3, "100k"))
+LOOP_FILE       = "loop_{level}.txt"
+LOOP_LEVELS     = ("10n", "100n", "1u")
 
 
 class _Source:
@@ -146,6 +153,40 @@ def wakeup(arguments, folder):
             + [("loop_settle_us", value) for value in loop_settles])
 
 
+def supply(arguments, folder):
+    path = folder / arguments.step_file
+    table = measure.read_table(path, [arguments.time, arguments.iout, arguments.supply])
+    expected = float(measure.ideal_output([arguments.iin], arguments.alpha)[0])
+    with _Source(path):
+        step = measure.supply_step_db(table[arguments.time], table[arguments.iout],
+                                      table[arguments.supply], expected, SETTLE_DB)
+    figures = [("step_db", step)]
+
+    path = folder / arguments.rejection_file
+    table = measure.read_table(path, [arguments.frequency, arguments.rejection])
+    with _Source(path):
+        for frequency, label in REJECTION_AT:
+            value = measure.response_at(table[arguments.frequency], table[arguments.rejection], frequency)
+            figures.append((f"rejection_{label}_pct_per_v", value))
+    return figures
+
+
+def loop(arguments, folder):
+    crossovers = []
+    margins = []
+    for level in arguments.levels:
+        _current(level)
+        path = folder / arguments.file.format(level=level)
+        table = measure.read_table(path, [arguments.frequency, arguments.real, arguments.imag])
+        with _Source(path):
+            crossover, margin = measure.loop_margin(table[arguments.frequency], table[arguments.real],
+                                                    table[arguments.imag])
+        crossovers.append(crossover)
+        margins.append(margin)
+    return ([("crossover_hz", value) for value in crossovers]
+            + [("phase_margin_deg", value) for value in margins])
+
+
 # -----------------------------------------------------------------------------
 #  Command line
 # -----------------------------------------------------------------------------
@@ -189,6 +230,27 @@ def _parser():
     bench.add_argument("--iout", default="iout", help="output current column")
     bench.add_argument("--vc", default="vc", help="loop node voltage column")
     bench.set_defaults(run=wakeup)
+
+    bench = benches.add_parser("supply", parents=[common], help="supply step and rejection")
+    bench.add_argument("--step-file", default=SUPPLY_FILE, help="transient record of the step")
+    bench.add_argument("--rejection-file", default=REJECTION_FILE, help="rejection against frequency")
+    bench.add_argument("--iin", type=float, default=SUPPLY_IIN, help="input current of the record, A")
+    bench.add_argument("--alpha", type=float, default=SUPPLY_ALPHA, help="exponent of the record")
+    bench.add_argument("--time", default="time", help="time column")
+    bench.add_argument("--iout", default="iout", help="output current column")
+    bench.add_argument("--supply", default="vmacro", help="macro supply column")
+    bench.add_argument("--frequency", default="frequency", help="frequency column")
+    bench.add_argument("--rejection", default="rejection", help="rejection column, %%/V")
+    bench.set_defaults(run=supply)
+
+    bench = benches.add_parser("loop", parents=[common], help="loop crossover and phase margin")
+    bench.add_argument("--file", default=LOOP_FILE, help="data file pattern with {level}")
+    bench.add_argument("--levels", nargs="+", default=list(LOOP_LEVELS),
+                       help="output levels of the records, as 10n or 1u")
+    bench.add_argument("--frequency", default="frequency", help="frequency column")
+    bench.add_argument("--real", default="gain_re", help="real part of the loop gain")
+    bench.add_argument("--imag", default="gain_im", help="imaginary part of the loop gain")
+    bench.set_defaults(run=loop)
     return parser
 
 

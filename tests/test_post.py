@@ -340,3 +340,125 @@ def test_wakeup_needs_start(tmp_path):
 
 def test_unknown_bench(tmp_path):
     assert_fails(run_post(tmp_path, "noise"))
+
+
+# -----------------------------------------------------------------------------
+#  Supply step and loop gain
+# -----------------------------------------------------------------------------
+
+STEP_TIME = np.arange(6001) * 0.1e-6
+REJECTION_FREQ = np.logspace(2, 6, 81)
+
+
+def supply_files(folder, first=0.5, second=1.5, level=100e-9, supply_low=1.62):
+    """Step down at 200 us and back at 400 us; first and second scale the output for 2 us."""
+    supply = np.interp(STEP_TIME, [0, 200e-6, 201e-6, 400e-6, 401e-6, 600e-6],
+                       [1.8, 1.8, supply_low, supply_low, 1.8, 1.8])
+    iout = np.full(STEP_TIME.size, level)
+    iout[2010:2030] *= first
+    iout[4010:4030] *= second
+    write_table(folder / "supply_step.txt", {"time": STEP_TIME, "iout": iout, "vmacro": supply})
+    write_table(folder / "supply_rejection.txt",
+                {"frequency": REJECTION_FREQ, "rejection": REJECTION_FREQ / 100})
+
+
+def loop_gain(freq, dc_gain, first_pole, second_pole, sign=1.0):
+    s = 2j * np.pi * freq
+    return sign * dc_gain / ((1 + s / (2 * np.pi * first_pole)) * (1 + s / (2 * np.pi * second_pole)))
+
+
+LOOP_CASES = {"10n": (1e4, 2.0, 30e3), "100n": (1e4, 2.0, 300e3), "1u": (1e4, 2.0, 3e6)}
+
+
+def loop_files(folder, sign=1.0, skip=None):
+    freq = np.logspace(0, 7, 141)
+    for level, parameters in LOOP_CASES.items():
+        if level == skip:
+            continue
+        gain = loop_gain(freq, *parameters, sign=sign)
+        write_table(folder / f"loop_{level}.txt",
+                    {"frequency": freq, "gain_re": gain.real, "gain_im": gain.imag})
+
+
+def exact_loop(dc_gain, first_pole, second_pole):
+    from scipy.optimize import brentq
+    crossover = brentq(lambda f: abs(loop_gain(f, dc_gain, first_pole, second_pole)) - 1, 1, 1e8)
+    phase = -np.degrees(np.arctan(crossover / first_pole) + np.arctan(crossover / second_pole))
+    return crossover, 180 + phase
+
+
+def test_supply(tmp_path):
+    supply_files(tmp_path)
+    found = figures(run_post(tmp_path, "supply"))
+    assert values(found, "step_db") == [pytest.approx(20 * np.log10(0.5), abs=1e-6)]
+    assert values(found, "rejection_1k_pct_per_v") == [pytest.approx(10, rel=1e-3)]
+    assert values(found, "rejection_10k_pct_per_v") == [pytest.approx(100, rel=1e-3)]
+    assert values(found, "rejection_100k_pct_per_v") == [pytest.approx(1000, rel=1e-3)]
+
+
+def test_supply_larger_excursion_second(tmp_path):
+    supply_files(tmp_path, first=1.2, second=2.5)
+    found = figures(run_post(tmp_path, "supply"))
+    assert values(found, "step_db") == [pytest.approx(20 * np.log10(2.5), abs=1e-6)]
+
+
+def test_supply_step_up(tmp_path):
+    supply_files(tmp_path, first=1.4, second=0.9, supply_low=1.98)
+    found = figures(run_post(tmp_path, "supply"))
+    assert values(found, "step_db") == [pytest.approx(20 * np.log10(1.4), abs=1e-6)]
+
+
+@pytest.mark.parametrize("fault", ["dead output", "wrong level", "no step", "small step",
+                                   "missing record", "garbled record", "short rejection sweep",
+                                   "missing rejection"])
+def test_supply_fails(tmp_path, fault):
+    if fault == "dead output":
+        supply_files(tmp_path, level=0.0)
+    elif fault == "wrong level":
+        supply_files(tmp_path, level=50e-9)
+    elif fault == "no step":
+        supply_files(tmp_path, supply_low=1.8)
+    elif fault == "small step":
+        supply_files(tmp_path, supply_low=1.7)
+    else:
+        supply_files(tmp_path)
+    if fault == "missing record":
+        (tmp_path / "supply_step.txt").unlink()
+    elif fault == "garbled record":
+        edit(tmp_path / "supply_step.txt", "e-07", "e-O7")
+    elif fault == "short rejection sweep":
+        write_table(tmp_path / "supply_rejection.txt",
+                    {"frequency": REJECTION_FREQ[:40], "rejection": REJECTION_FREQ[:40] / 100})
+    elif fault == "missing rejection":
+        (tmp_path / "supply_rejection.txt").unlink()
+    assert_fails(run_post(tmp_path, "supply"))
+
+
+def test_loop(tmp_path):
+    loop_files(tmp_path)
+    found = figures(run_post(tmp_path, "loop"))
+    crossovers = values(found, "crossover_hz")
+    margins = values(found, "phase_margin_deg")
+    assert len(crossovers) == len(margins) == 3
+    for measured_crossover, measured_margin, parameters in zip(crossovers, margins, LOOP_CASES.values()):
+        crossover, margin = exact_loop(*parameters)
+        assert measured_crossover == pytest.approx(crossover, rel=0.01)
+        assert measured_margin == pytest.approx(margin, abs=0.5)
+    assert margins[0] < margins[1] < margins[2]
+
+
+@pytest.mark.parametrize("fault", ["positive feedback", "missing level", "never crosses", "garbled"])
+def test_loop_fails(tmp_path, fault):
+    if fault == "positive feedback":
+        loop_files(tmp_path, sign=-1.0)
+    elif fault == "missing level":
+        loop_files(tmp_path, skip="100n")
+    else:
+        loop_files(tmp_path)
+    if fault == "never crosses":
+        freq = np.logspace(0, 3, 61)
+        gain = loop_gain(freq, *LOOP_CASES["1u"])
+        write_table(tmp_path / "loop_1u.txt", {"frequency": freq, "gain_re": gain.real, "gain_im": gain.imag})
+    elif fault == "garbled":
+        edit(tmp_path / "loop_10n.txt", "e+0", "e+O")
+    assert_fails(run_post(tmp_path, "loop"))
