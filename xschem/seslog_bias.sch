@@ -27,7 +27,7 @@ T {cascode, weak inversion up
 to 1 uA for a small VGS swing} 3690 246 0 0 0.18 0.18 {layer=8}
 T {Output sources} 4110 -60 0 0 0.3 0.3 {}
 T {100 nA pfet unit for IX} 3970 106 0 0 0.18 0.18 {layer=8}
-T {IW, three 100 nA fingers: Mc\nruns at three times Iout} 4250 106 0 0 0.18 0.18 {layer=8}
+T {100 nA pfet unit for IW} 4250 106 0 0 0.18 0.18 {layer=8}
 T {400 nA into VG, four units: the
 lower impedance halves the dip that
 a supply step couples in through
@@ -702,9 +702,9 @@ C {devices/lab_wire.sym} 3940 265 1 0 {name=l69 sig_type=std_logic lab=NQX}
 C {devices/lab_pin.sym} 3880 360 0 0 {name=l70 sig_type=std_logic lab=ONB}
 C {devices/opin.sym} 3940 450 0 0 {name=p71 lab=IX}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 80 0 0 {name=MPW
-W=12
+W=4
 L=8
-nf=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -717,9 +717,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 4320 80 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 220 0 0 {name=MPWC
-W=60
+W=20
 L=0.5
-nf=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -732,7 +732,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 4320 220 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 360 0 0 {name=MSW
-W=3
+W=1
 L=0.5
 nf=1
 mult=1

@@ -11,11 +11,11 @@ T {Level shift} 0 -220 0 0 0.3 0.3 {}
 T {source follower in its own p-well,\nbody at source; Vgs of 0.34 V at\n200 nA centres VC in its window} 180 -150 0 0 0.18 0.18 {layer=8}
 T {pulls TF to VDD in power-down,\nso Mc and Mout are off} 180 60 0 0 0.18 0.18 {layer=8}
 T {Compensation and power-down} 500 -220 0 0 0.3 0.3 {}
-T {3.8 pF; sets the loop crossover,\nwhich the 30 nA bandwidth needs\nabove 25 kHz at ss_cold} 600 -150 0 0 0.18 0.18 {layer=8}
+T {4.4 pF; VC no longer carries the\ngate area of Mc and Mout, and\nthis value splits phase margin and\nbandwidth} 600 -150 0 0 0.18 0.18 {layer=8}
 T {pulls VC to VDD in power-down,\nthe zero state of the loop} 640 60 0 0 0.18 0.18 {layer=8}
 T {Output mirror} 1000 -220 0 0 0.3 0.3 {}
-T {W/L 50 keeps 1 uA in weak inversion;\npfet_01v8 moves less over sf and fs\nthan lvt. Mc has three times the\nfingers of Mout, so FB runs at 3 Iout\nand its pole at 10 nA clears the\ncrossover (IW is 300 nA to match)} 1480 -150 0 0 0.18 0.18 {layer=8}
-T {cascodes at the density of their\nmirror devices, weak inversion up\nto 1 uA for a small VGS swing} 1480 60 0 0 0.18 0.18 {layer=8}
+T {equal pair, W/L 50 keeps 1 uA in\nweak inversion; pfet_01v8 moves\nless over sf and fs than lvt} 1480 -150 0 0 0.18 0.18 {layer=8}
+T {cascode, weak inversion up\nto 1 uA for a small VGS swing} 1480 60 0 0 0.18 0.18 {layer=8}
 T {output mute and steering pair:\nwhile muted Mout's current goes\nto VSS, so no charge is left on NM\nto dump into IOUT at the release} 1480 260 0 0 0.18 0.18 {layer=8}
 T {Ports} 0 300 0 0 0.3 0.3 {}
 T {VSS is the substrate under the\nfollower's deep n-well} 120 720 0 0 0.18 0.18 {layer=8}
@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 120 150 0 1 {name=l6 sig_type=std_logic lab=TF}
 C {devices/lab_pin.sym} 50 100 0 0 {name=l7 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 160 100 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -100 0 0 {name=CC
-W=43.6
-L=43.6
+W=47
+L=47
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
@@ -129,9 +129,9 @@ C {devices/lab_pin.sym} 580 150 0 1 {name=l12 sig_type=std_logic lab=VC}
 C {devices/lab_pin.sym} 510 100 0 0 {name=l13 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 -100 0 0 {name=MC
-W=150
+W=50
 L=1
-nf=15
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -165,9 +165,9 @@ C {devices/lab_pin.sym} 1420 -50 0 1 {name=l20 sig_type=std_logic lab=NO}
 C {devices/lab_pin.sym} 1350 -100 0 0 {name=l21 sig_type=std_logic lab=TF}
 C {devices/lab_pin.sym} 1460 -100 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 100 0 0 {name=MCC
-W=60
+W=20
 L=0.5
-nf=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -259,7 +259,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/capa.sym} 820 560 0 0 {name=CNC
 m=1
-value=10f
+value=5f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/capa.sym} 960 560 0 0 {name=CNO

@@ -60,16 +60,16 @@ CN2 N2 VSS 5f
 .subckt seslog_outstage VDD VSS VC FB IOUT VCP TF ON RUNB RUN
 XMF VDD VC TF TF sky130_fd_pr__nfet_01v8_lvt W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 XMPS TF ON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XCC VC VDD sky130_fd_pr__cap_mim_m3_1 W=43.6 L=43.6 MF=1 m=1
+XCC VC VDD sky130_fd_pr__cap_mim_m3_1 W=47 L=47 MF=1 m=1
 XMPU VC ON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMC NC TF VDD VDD sky130_fd_pr__pfet_01v8 W=150 L=1 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64 nrd=0.00193333 nrs=0.00193333 sa=0 sb=0 sd=0 mult=1 m=1
+XMC NC TF VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
 XMOUT NO TF VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
-XMCC FB VCP NC VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 mult=1 m=1
+XMCC FB VCP NC VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 XMOC NM VCP NO VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 XMMU IOUT RUNB NM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMMD VSS RUN NM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 CVC VC VDD 20f
-CNC NC VDD 10f
+CNC NC VDD 5f
 CNO NO VDD 5f
 .ends
 
@@ -103,9 +103,9 @@ XMUPB DP NG VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 nf=1 ad=0.58 as=0.58 pd=4.5
 XMPX NPX PG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 XMPXC NQX VCP NPX VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 XMSX IX ONB NQX VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-XMPW NPW PG VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=8 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 mult=1 m=1
-XMPWC NQW VCP NPW VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 mult=1 m=1
-XMSW IW ONB NQW VDD sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 mult=1 m=1
+XMPW NPW PG VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+XMPWC NQW VCP NPW VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMSW IW ONB NQW VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 XMPG NPG PG VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=8 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 XMPGC NQG VCP NPG VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 XMSG VG ONB NQG VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
