@@ -28,11 +28,11 @@ to 1 uA for a small VGS swing} 3690 246 0 0 0.18 0.18 {layer=8}
 T {Output sources} 4110 -60 0 0 0.3 0.3 {}
 T {100 nA pfet unit for IX} 3970 106 0 0 0.18 0.18 {layer=8}
 T {100 nA pfet unit for IW} 4250 106 0 0 0.18 0.18 {layer=8}
-T {400 nA into VG, four units: the
-lower impedance halves the dip that
-a supply step couples in through
-the gates of the log pairs} 4530 106 0 0 0.18 0.18 {layer=8}
-T {sets VG near 0.27 V at 400 nA,
+T {1 uA into VG, ten units: the low
+impedance cuts the dip that a supply
+step couples in through the gates of
+the log pairs from 46 to 10 mV} 4530 106 0 0 0.18 0.18 {layer=8}
+T {sets VG near 0.27 V at 1 uA,
 wide so VG stays low at the slow
 corner} 4530 826 0 0 0.18 0.18 {layer=8}
 T {pulls VG to VSS in power-down} 4810 826 0 0 0.18 0.18 {layer=8}
@@ -751,9 +751,9 @@ C {devices/lab_wire.sym} 4220 265 1 0 {name=l76 sig_type=std_logic lab=NQW}
 C {devices/lab_pin.sym} 4160 360 0 0 {name=l77 sig_type=std_logic lab=ONB}
 C {devices/opin.sym} 4220 450 0 0 {name=p78 lab=IW}
 C {sky130_fd_pr/pfet_01v8.sym} 4480 80 0 0 {name=MPG
-W=16
+W=40
 L=8
-nf=4
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -766,9 +766,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 4600 80 0 1 {name=l79 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4480 220 0 0 {name=MPGC
-W=80
+W=200
 L=0.5
-nf=4
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -781,7 +781,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 4600 220 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 4480 360 0 0 {name=MSG
-W=4
+W=10
 L=0.5
 nf=1
 mult=1
@@ -799,9 +799,9 @@ C {devices/lab_wire.sym} 4500 125 1 0 {name=l82 sig_type=std_logic lab=NPG}
 C {devices/lab_wire.sym} 4500 265 1 0 {name=l83 sig_type=std_logic lab=NQG}
 C {devices/lab_pin.sym} 4440 360 0 0 {name=l84 sig_type=std_logic lab=ONB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4480 800 0 0 {name=MNG
-W=320
+W=800
 L=1
-nf=4
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
