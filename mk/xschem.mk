@@ -3,7 +3,7 @@
 # ==============================================================================
 
 XSCHEM_OUT   ?= build/xschem
-XSCHEM_CELLS := seslog_logcell seslog_inmirror seslog_outstage seslog_bias seslog_start
+XSCHEM_CELLS := seslog_logcell seslog_inmirror seslog_outstage seslog_bias seslog_start seslog_hold
 XSCHEM_RC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL   := set undo_type memory; set top_is_subckt 1; set lvs_netlist 0
 

@@ -22,10 +22,13 @@ xlog      VDD VSS VG SAL IX VCO TL1 TL2 TL3 TL4                        seslog_lo
 xantilog  VDD VSS VG IW FB VCO TA1 TA2 TA3 TA4                         seslog_logcell
 
 * output stage and loop compensation
-xout      VDD VSS VCS FB IOUT VCP TF ON RUNB RUN                       seslog_outstage
+xout      VDD VSS VCS FB IOUT VCP TF ON RUNB RUN HOLD HOLDB            seslog_outstage
 
 * release of the output after wake-up
 xstart    VDD VSS TT NG ON ONB RUN RUNB                                seslog_start
+
+* hold of the output through a change of alpha
+xhold     VDD VSS ASEL1 ASEL0 NG RUNB HOLD HOLDB                       seslog_hold
 
 .ends seslog_core
 

@@ -15,7 +15,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE = ROOT / "tests" / "cases" / "netlists" / "cells_reference.spice"
-CELLS = ["seslog_logcell", "seslog_inmirror", "seslog_outstage", "seslog_bias", "seslog_start"]
+CELLS = ["seslog_logcell", "seslog_inmirror", "seslog_outstage", "seslog_bias", "seslog_start",
+         "seslog_hold"]
 
 SIZE_KEYS = ("W", "L", "nf", "MF")
 JUNCTION_KEYS = ("ad", "as", "pd", "ps")

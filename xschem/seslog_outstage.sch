@@ -162,7 +162,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -150 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 -50 0 1 {name=l20 sig_type=std_logic lab=NO}
-C {devices/lab_pin.sym} 1350 -100 0 0 {name=l21 sig_type=std_logic lab=TF}
+C {devices/lab_pin.sym} 1350 -100 0 0 {name=l21 sig_type=std_logic lab=TG}
 C {devices/lab_pin.sym} 1460 -100 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 100 0 0 {name=MCC
 W=20
@@ -267,3 +267,106 @@ m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
+T {Output hold} 1000 760 0 0 0.3 0.3 {}
+T {always-on pair, 0.2 to 1.1 MOhm over\nthe corners: with the gate of Mout it\nlags TF by 0.1 to 0.4 us, so the kick\nthat reaches TF within 2 ns of an\nASEL edge is not held; L = 8 and 16\nkeep it flat from TF = 0.6 to 1.5 V} 1140 690 0 0 0.18 0.18 {layer=8}
+T {hold switch, minimum pair: the nfet\ntakes back most of the pfet's charge\nat the opening and conducts where\nTF is low} 1480 950 0 0 0.18 0.18 {layer=8}
+T {wire load estimate} 1940 870 0 0 0.18 0.18 {layer=8}
+N 1080 850 1080 830 {}
+N 1080 910 1080 930 {}
+N 1040 880 1010 880 {}
+N 1080 880 1120 880 {}
+N 1080 1050 1080 1030 {}
+N 1080 1110 1080 1130 {}
+N 1040 1080 1010 1080 {}
+N 1080 1080 1120 1080 {}
+N 1420 850 1420 830 {}
+N 1420 910 1420 930 {}
+N 1380 880 1350 880 {}
+N 1420 880 1460 880 {}
+N 1640 850 1640 830 {}
+N 1640 910 1640 930 {}
+N 1600 880 1570 880 {}
+N 1640 880 1680 880 {}
+N 1900 850 1900 830 {}
+N 1900 910 1900 930 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 880 0 0 {name=MHR
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 830 0 1 {name=l45 sig_type=std_logic lab=TF}
+C {devices/lab_pin.sym} 1080 930 0 1 {name=l46 sig_type=std_logic lab=TX}
+C {devices/lab_pin.sym} 1010 880 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 880 0 1 {name=l48 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 1080 0 0 {name=MHRN
+W=0.42
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 1030 0 1 {name=l49 sig_type=std_logic lab=TF}
+C {devices/lab_pin.sym} 1080 1130 0 1 {name=l50 sig_type=std_logic lab=TX}
+C {devices/lab_pin.sym} 1010 1080 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 1080 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 880 0 0 {name=MHP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l53 sig_type=std_logic lab=TX}
+C {devices/lab_pin.sym} 1420 930 0 1 {name=l54 sig_type=std_logic lab=TG}
+C {devices/lab_pin.sym} 1350 880 0 0 {name=l55 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1460 880 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 880 0 0 {name=MHN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1640 830 0 1 {name=l57 sig_type=std_logic lab=TX}
+C {devices/lab_pin.sym} 1640 930 0 1 {name=l58 sig_type=std_logic lab=TG}
+C {devices/lab_pin.sym} 1570 880 0 0 {name=l59 sig_type=std_logic lab=HOLDB}
+C {devices/lab_pin.sym} 1680 880 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1900 880 0 0 {name=CTG
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1900 830 0 1 {name=l61 sig_type=std_logic lab=TG}
+C {devices/lab_pin.sym} 1900 930 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {devices/ipin.sym} 40 760 0 0 {name=p11 lab=HOLD}
+C {devices/ipin.sym} 40 800 0 0 {name=p12 lab=HOLDB}

@@ -39,7 +39,7 @@ voutl   outl  0  1.3
 
 * output stage, Mc into the SB of a log cell and Mout into the next stage
 vvc     vdd   vc 0.5
-xout    vdd 0 vc fb iout vcp tf on onb on seslog_outstage
+xout    vdd 0 vc fb iout vcp tf on onb on 0 vdd seslog_outstage
 vfb     fb    fbp 0
 xanti   vdd 0 vg saa fbp outa vdd vdd vdd vdd seslog_logcell
 isaa    0     saa 100n
