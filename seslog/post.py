@@ -31,6 +31,12 @@ SPAN_TOLERANCE  = 1e-6               # relative
 SETTLE_DB       = 1.0
 LOOP_BAND_V     = 5e-3               # V, band of the internal settle on VC
 LOOP_MOVE_V     = 0.05               # V, least travel of VC from its power-down level
+ASEL_FILE       = "asel_{level}.txt"
+ASEL_LEVELS     = ("10n", "100n", "1u")
+ASEL_FINAL_S    = 20e-6              # s, window of each final value, ending at the next change
+ASEL_GROUP_S    = 1e-6               # s, pin edges closer than this make one change
+ASEL_LAW_DB     = 1.0                # each final value against Iw*(Iin/Ix)^alpha
+ASEL_FLOOR_A    = 1e-15              # A, a dead output is taken at this level in the excursion
 
 
 class _Source:
@@ -146,6 +152,132 @@ def wakeup(arguments, folder):
             + [("loop_settle_us", value) for value in loop_settles])
 
 
+def _alpha_of_code(code):
+    """Alpha of an ASEL code: 0 gives 1/4, 1 gives 1/2, 2 and 3 give 1."""
+    return ALPHAS[min(int(code), 2)]
+
+
+def asel_changes(time, code, group=ASEL_GROUP_S):
+    """Changes of the ASEL code as (first index, settled index, old code, new code).
+
+    Edges closer than group seconds to the one before make one change, so that
+    two bits that move at the same instant never read as two changes.
+    """
+    edges = np.nonzero(np.diff(code) != 0)[0] + 1
+    changes = []
+    position = 0
+    while position < edges.size:
+        first = last = int(edges[position])
+        while position + 1 < edges.size and time[edges[position + 1]] - time[last] < group:
+            position += 1
+            last = int(edges[position])
+        changes.append((first, last, int(code[first - 1]), int(code[last])))
+        position += 1
+    return changes
+
+
+def _final(time, iout, end, label):
+    """Mean output over the ASEL_FINAL_S before end."""
+    window = (time >= end - ASEL_FINAL_S) & (time < end)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"{label}: fewer than two samples in the final window before {end:g} s")
+    return float(iout[window].mean())
+
+
+def asel_record(time, iout, code, iin, group=ASEL_GROUP_S):
+    """Excursion and settle time of each change of alpha in one record.
+
+    Returns a list of (old alpha, new alpha, old final, new final, excursion in
+    dB, settle time in s). Each final value must lie within ASEL_LAW_DB of
+    Iw*(Iin/Ix)^alpha, so that a dead or stuck output fails. Codes that keep
+    alpha (2 and 3) are passed over.
+    """
+    time, iout = measure._pair("time", time, "iout", iout, minimum=2)
+    measure._increasing("time", time)
+    code = np.asarray(code)
+    if code.shape != time.shape:
+        raise ValueError(f"code has {code.size} samples but time has {time.size}")
+
+    changes = asel_changes(time, code, group)
+    starts = [time[first] for first, _, _, _ in changes] + [time[-1]]
+    results = []
+    for index, (first, last, old_code, new_code) in enumerate(changes):
+        old_alpha, new_alpha = _alpha_of_code(old_code), _alpha_of_code(new_code)
+        if old_alpha == new_alpha:
+            continue
+        label = f"change {index + 1} at {time[first]:g} s (alpha {old_alpha:g} to {new_alpha:g})"
+        begin, end = time[first], starts[index + 1]
+        previous = starts[index - 1] if index > 0 else time[0]
+        if begin - ASEL_FINAL_S < previous or end - ASEL_FINAL_S < time[last]:
+            raise ValueError(f"{label}: the code is held less than the {ASEL_FINAL_S:g} s "
+                             "final window on one side")
+        old = _final(time, iout, begin, label)
+        new = _final(time, iout, end, label)
+
+        # both ends on the law
+        for name, value, alpha in (("old", old, old_alpha), ("new", new, new_alpha)):
+            law = float(measure.ideal_output([iin], alpha)[0])
+            if value <= 0:
+                raise ValueError(f"{label}: {name} final value {value:g} A is not positive")
+            error = 20 * math.log10(value / law)
+            if abs(error) > ASEL_LAW_DB:
+                raise ValueError(f"{label}: {name} final value {value:g} A is {error:+.2f} dB "
+                                 f"from the law {law:g} A")
+
+        # excursion outside the band between the two final values
+        segment = (time >= begin) & (time < end)
+        values = np.maximum(iout[segment], ASEL_FLOOR_A)
+        above = 20 * math.log10(values.max() / max(old, new))
+        below = 20 * math.log10(min(old, new) / values.min())
+        excursion = max(0.0, above, below)
+
+        # settle to within 1 dB of the new final value, which the final window must hold
+        outside = (iout[segment] <= 0) | (np.abs(20 * np.log10(values / new)) > SETTLE_DB)
+        tail = time[segment] >= end - ASEL_FINAL_S
+        if (outside & tail).any():
+            raise ValueError(f"{label}: output leaves {SETTLE_DB:g} dB of its final value "
+                             "inside the final window")
+        settle = float(time[segment][outside].max() - begin) if outside.any() else 0.0
+        results.append((old_alpha, new_alpha, old, new, excursion, settle))
+    return results
+
+
+def asel(arguments, folder):
+    excursions = []
+    settles = []
+    report = []
+    for level in arguments.levels:
+        path = folder / arguments.file.format(level=level)
+        columns = [arguments.time, arguments.iout, arguments.asel1, arguments.asel0, arguments.vdd]
+        table = measure.read_table(path, columns)
+        with _Source(path):
+            supply = table[arguments.vdd]
+            if np.any(supply <= 0):
+                raise ValueError(f"{arguments.vdd} is not positive throughout")
+            code = (2 * (table[arguments.asel1] > 0.5 * supply)
+                    + (table[arguments.asel0] > 0.5 * supply))
+            results = asel_record(table[arguments.time], table[arguments.iout], code,
+                                  _current(level))
+            found = sorted({(old, new) for old, new, *_ in results})
+            wanted = sorted((old, new) for old in ALPHAS for new in ALPHAS if old != new)
+            missing = [pair for pair in wanted if pair not in found]
+            if missing:
+                shown = ", ".join(f"{old:g} to {new:g}" for old, new in missing)
+                raise ValueError(f"no change of alpha {shown}")
+        for old_alpha, new_alpha, old, new, excursion, settle in results:
+            excursions.append(excursion)
+            settles.append(settle * 1e6)
+            report.append((level, old_alpha, new_alpha, old, new, excursion, settle * 1e6))
+
+    print(f"{'input':<6} {'alpha':>11} {'old nA':>9} {'new nA':>9} {'excursion dB':>13} "
+          f"{'settle us':>10}", file=sys.stderr)
+    for level, old_alpha, new_alpha, old, new, excursion, settle in report:
+        print(f"{level:<6} {old_alpha:>4g} to {new_alpha:<4g} {old * 1e9:9.3f} {new * 1e9:9.3f} "
+              f"{excursion:13.3f} {settle:10.1f}", file=sys.stderr)
+    return ([("excursion_db", value) for value in excursions]
+            + [("settle_us", value) for value in settles])
+
+
 # -----------------------------------------------------------------------------
 #  Command line
 # -----------------------------------------------------------------------------
@@ -189,6 +321,17 @@ def _parser():
     bench.add_argument("--iout", default="iout", help="output current column")
     bench.add_argument("--vc", default="vc", help="loop node voltage column")
     bench.set_defaults(run=wakeup)
+
+    bench = benches.add_parser("asel", parents=[common], help="output through changes of alpha")
+    bench.add_argument("--file", default=ASEL_FILE, help="data file pattern with {level}")
+    bench.add_argument("--levels", nargs="+", default=list(ASEL_LEVELS),
+                       help="input levels of the records, as 10n or 1u")
+    bench.add_argument("--time", default="time", help="time column")
+    bench.add_argument("--iout", default="iout", help="output current column")
+    bench.add_argument("--asel1", default="a1", help="ASEL1 pin voltage column")
+    bench.add_argument("--asel0", default="a0", help="ASEL0 pin voltage column")
+    bench.add_argument("--vdd", default="vdd", help="supply voltage column")
+    bench.set_defaults(run=asel)
     return parser
 
 

@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from seslog.post import asel_changes
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*\S+\s*$")
@@ -80,6 +82,42 @@ def wakeup_file(folder, value=None, code=1, level="100n", vc=None):
                 loop = loop if vc is None else vc
             write_table(folder / f"wakeup_asel{index}_{name}.txt",
                         {"time": TIME, "iout": record, "vc": loop})
+
+
+ASEL_TIME = np.arange(2801) * 1e-6
+ASEL_CODES = [0, 1, 2, 0, 2, 1, 0]           # from 0, 400, 800, ... 2400 us
+ASEL_LEVELS = {"10n": 10e-9, "100n": 100e-9, "1u": 1e-6}
+ASEL_ALPHAS = (0.25, 0.5, 1.0, 1.0)
+
+
+def asel_code(time=ASEL_TIME):
+    return np.array([ASEL_CODES[min(int(round(t * 1e6)) // 400, 6)] for t in time])
+
+
+def asel_law(level, code):
+    return 100e-9 * (ASEL_LEVELS[level] / 100e-9) ** np.array([ASEL_ALPHAS[c] for c in code])
+
+
+def asel_output(level, hold_us=100):
+    """Output on the law, which after each change keeps the old value for hold_us."""
+    code = asel_code()
+    value = asel_law(level, code)
+    for change in range(1, 7):
+        start = 400 * change
+        value[start:start + hold_us] = value[start - 1]
+    return value
+
+
+def asel_files(folder, level=None, value=None, code=None):
+    """Three records on the law; value and code replace those of one level."""
+    for name in ASEL_LEVELS:
+        pins = asel_code() if code is None or name != level else code
+        output = asel_output(name) if value is None or name != level else value
+        asel1 = 1.8 * (pins // 2)
+        asel0 = 1.8 * (pins % 2)
+        write_table(folder / f"asel_{name}.txt",
+                    {"time": ASEL_TIME, "iout": output, "a1": asel1, "a0": asel0,
+                     "vdd": np.full(ASEL_TIME.size, 1.8)})
 
 
 def run_post(folder, *arguments):
@@ -187,6 +225,42 @@ def test_wakeup_loop_settle_after_output(tmp_path):
     found = figures(run_post(tmp_path, "wakeup", "--t-start", "10e-6"))
     assert values(found, "loop_settle_us")[6] == pytest.approx(70.0, abs=1e-6)
     assert values(found, "settle_us") == [pytest.approx(32.0, abs=1e-6)] * 3
+
+
+def test_asel(tmp_path):
+    value = asel_output("100n")
+    value[810] = 150e-9              # alpha 1/2 to 1, law unchanged: +3.52 dB at 10 us
+    asel_files(tmp_path, "100n", value)
+    found = figures(run_post(tmp_path, "asel"))
+    assert values(found, "excursion_db") == [pytest.approx(0.0, abs=1e-9)] * 7 + [
+        pytest.approx(20 * np.log10(1.5), abs=1e-6)] + [pytest.approx(0.0, abs=1e-9)] * 10
+    # held old value is outside 1 dB of the new one for 100 us, except at 100 nA
+    assert values(found, "settle_us") == [pytest.approx(99.0, abs=1e-6)] * 6 + [
+        0.0, 10.0, 0.0, 0.0, 0.0, 0.0] + [pytest.approx(99.0, abs=1e-6)] * 6
+    assert "0.25 to 1" in run_post(tmp_path, "asel").stderr
+
+
+def test_asel_excursion_below_and_above(tmp_path):
+    value = asel_output("10n")
+    low, high = asel_law("10n", [2])[0], asel_law("10n", [0])[0]
+    value[1210] = low / 10 ** (4 / 20)   # alpha 1 to 1/4, rising: 4 dB under the band
+    value[1220] = high * 10 ** (2 / 20)  # and 2 dB over it
+    value[1610] = high * 10 ** (4 / 20)  # alpha 1/4 to 1, falling: 4 dB over the band
+    value[1620] = low / 10 ** (2 / 20)   # and 2 dB under it
+    asel_files(tmp_path, "10n", value)
+    excursions = values(figures(run_post(tmp_path, "asel")), "excursion_db")
+    assert excursions[2] == pytest.approx(4.0, abs=1e-6)
+    assert excursions[3] == pytest.approx(4.0, abs=1e-6)
+    assert excursions[:2] == [pytest.approx(0.0, abs=1e-9)] * 2
+
+
+def test_asel_both_bits_one_change():
+    time = np.arange(200) * 0.1e-6
+    code = np.full(200, 1)
+    code[50] = 3                     # ASEL1 rises 0.1 us before ASEL0 falls
+    code[51:] = 2
+    code[120:] = 0                   # a second change, 7 us later
+    assert asel_changes(time, code) == [(50, 51, 1, 2), (120, 120, 2, 0)]
 
 
 # -----------------------------------------------------------------------------
@@ -336,6 +410,60 @@ def test_wakeup_start_outside_record(tmp_path):
 def test_wakeup_needs_start(tmp_path):
     wakeup_file(tmp_path)
     assert_fails(run_post(tmp_path, "wakeup"))
+
+
+def test_asel_dead_output(tmp_path):
+    asel_files(tmp_path, "1u", np.zeros(ASEL_TIME.size))
+    assert_fails(run_post(tmp_path, "asel"))
+
+
+def test_asel_output_keeps_old_law(tmp_path):
+    # the output settles on the law of the code before each change, as if the
+    # decode were late by one change: every new final value misses the law
+    code = asel_code()
+    stale = np.concatenate([[code[0]] * 400, code[:-400]])
+    asel_files(tmp_path, "10n", asel_law("10n", stale))
+    assert_fails(run_post(tmp_path, "asel"))
+
+
+def test_asel_swapped_pins(tmp_path):
+    # ASEL1 and ASEL0 swapped: codes 1 and 2 trade places, so alpha 1/2 and 1 do
+    code = asel_code()
+    swapped = np.where(code == 1, 2, np.where(code == 2, 1, code))
+    asel_files(tmp_path, "1u", code=swapped)
+    assert_fails(run_post(tmp_path, "asel"))
+
+
+def test_asel_change_missing(tmp_path):
+    code = asel_code()
+    code[2000:2400] = 2              # 1 to 0 and 2 to 1 never happen
+    asel_files(tmp_path, "100n", code=code)
+    assert_fails(run_post(tmp_path, "asel"))
+
+
+def test_asel_not_settled(tmp_path):
+    value = asel_output("1u")
+    value[2390:2400:2] *= 1.3        # ringing in the final window
+    asel_files(tmp_path, "1u", value)
+    assert_fails(run_post(tmp_path, "asel"))
+
+
+def test_asel_missing_file(tmp_path):
+    asel_files(tmp_path)
+    (tmp_path / "asel_100n.txt").unlink()
+    assert_fails(run_post(tmp_path, "asel"))
+
+
+def test_asel_garbled(tmp_path):
+    asel_files(tmp_path)
+    edit(tmp_path / "asel_10n.txt", "e-08", "e-O8")
+    assert_fails(run_post(tmp_path, "asel"))
+
+
+def test_asel_pin_column_missing(tmp_path):
+    asel_files(tmp_path)
+    edit(tmp_path / "asel_1u.txt", " a0 ", " b0 ")
+    assert_fails(run_post(tmp_path, "asel"))
 
 
 def test_unknown_bench(tmp_path):
