@@ -48,6 +48,7 @@ foreach width 0.5u 5u 50u
   echo "pulse_$width gap_us = $&gap_us"
   echo "pulse_$width muted_na = $&muted_na"
   echo "pulse_$width peak_db = $&peak_db"
+  echo "peak_db = $&peak_db"
   echo "pulse_$width end_db = $&after_db"
 end
 

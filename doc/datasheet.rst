@@ -141,7 +141,7 @@ The internal nodes below were read from the transfer bench at tt with the log ce
      - VG and the pair's source-gate voltage
    * - VG
      - 0.27 V
-     - nfet_01v8_lvt diode at 400 nA
+     - nfet_01v8_lvt diode at 1 µA
    * - OTA tail nodes, lowest
      - 0.237 V (0.222 V at ss_cold, 0.242 V at ff_hot)
      - input and degeneration gate-source voltages
@@ -203,7 +203,7 @@ synthesis.
    * - seslog_outstage
      - 1
      - Mc and Mout (pfet_01v8) driven from VC by an nfet_01v8_lvt follower, cascodes, Cc of
-       4.4 pF (MIM), output mute switch
+       4.4 pF (MIM), output mute switch, hold switch on the gate of Mout
      - schematic
    * - seslog_bias
      - 1
@@ -212,6 +212,14 @@ synthesis.
    * - seslog_start
      - 1
      - release timer that connects IOUT after the loop has settled
+     - schematic
+   * - seslog_por
+     - 1
+     - supply detector that clears the release latch and the timer until VDD is up
+     - schematic
+   * - seslog_hold
+     - 1
+     - edge detector on ASEL[1:0] and timer that hold the gate of Mout through a change of α
      - schematic
    * - seslog_ctrl
      - 1

@@ -30,14 +30,14 @@ detector's threshold, so the sink
 stays saturated} 2380 -310 0 0 0.18 0.18 {layer=8}
 T {holds CH at VSS until the release} 2380 190 0 0 0.18 0.18 {layer=8}
 T {four 50 nA units in series, 12.5 nA;
-W/L = 0.5/5 keeps the gate load on
-NG small, which wake-up needs} 2680 500 0 0 0.18 0.18 {layer=8}
+W/L = 1/10: 0.5/5 ran 50 % long at
+ss, 2/20 loaded NG and slowed wake-up} 2680 500 0 0 0.18 0.18 {layer=8}
 T {Detector and drivers} 2900 -360 0 0 0.3 0.3 {}
 T {L = 1: the crossbar current on the
 slow ramp stays near 10 uA} 2960 80 0 0 0.18 0.18 {layer=8}
 T {W = 2 opens the switch within a
 few ns of CH rising} 3260 -310 0 0 0.18 0.18 {layer=8}
-T {HOLD falls at 12.5 nA (0.5/5 units)
+T {HOLD falls at 12.5 nA (1/10 units)
 through MHN
 into about 0.1 pF, so the switch
 closes over several us; the clamp
@@ -675,8 +675,8 @@ C {devices/lab_pin.sym} 2320 160 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2240 100 0 0 {name=l97 sig_type=std_logic lab=RUNB}
 C {devices/lab_pin.sym} 2360 100 0 1 {name=l98 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -200 0 0 {name=MS1
-W=0.5
-L=5
+W=1
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -693,8 +693,8 @@ C {devices/lab_pin.sym} 2620 -140 0 1 {name=l100 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 2540 -200 0 0 {name=l101 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 2660 -200 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=MS2
-W=0.5
-L=5
+W=1
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -711,8 +711,8 @@ C {devices/lab_pin.sym} 2620 60 0 1 {name=l104 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 2540 0 0 0 {name=l105 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 2660 0 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=MS3
-W=0.5
-L=5
+W=1
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -729,8 +729,8 @@ C {devices/lab_pin.sym} 2620 260 0 1 {name=l108 sig_type=std_logic lab=S3}
 C {devices/lab_pin.sym} 2540 200 0 0 {name=l109 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 2660 200 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MS4
-W=0.5
-L=5
+W=1
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -819,8 +819,8 @@ C {devices/lab_pin.sym} 3220 60 0 1 {name=l128 sig_type=std_logic lab=HS}
 C {devices/lab_pin.sym} 3140 0 0 0 {name=l129 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 3260 0 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -200 0 0 {name=MHS1
-W=0.5
-L=5
+W=1
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -837,8 +837,8 @@ C {devices/lab_pin.sym} 3520 -140 0 1 {name=l132 sig_type=std_logic lab=HS1}
 C {devices/lab_pin.sym} 3440 -200 0 0 {name=l133 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 3560 -200 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MHS2
-W=0.5
-L=5
+W=1
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -855,8 +855,8 @@ C {devices/lab_pin.sym} 3520 60 0 1 {name=l136 sig_type=std_logic lab=HS2}
 C {devices/lab_pin.sym} 3440 0 0 0 {name=l137 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 3560 0 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 200 0 0 {name=MHS3
-W=0.5
-L=5
+W=1
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -873,8 +873,8 @@ C {devices/lab_pin.sym} 3520 260 0 1 {name=l140 sig_type=std_logic lab=HS3}
 C {devices/lab_pin.sym} 3440 200 0 0 {name=l141 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 3560 200 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 400 0 0 {name=MHS4
-W=0.5
-L=5
+W=1
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
