@@ -184,6 +184,73 @@ A scratch variant with the mute on the output cascode's gate failed. The lvt cas
 85 nA with its gate at its source at ff_hot, and the timer released at 72 to 94 us, before the loop
 had settled. Both faults are mended above by the series switch and the longer delay.
 
+3.1 α change
+------------
+
+A change of ASEL while the macro runs turns OTA slices of the log cell on or off. A slice that
+turns on has its mirror node MR at about 1.58 V and sinks current from VC until that node comes
+down, which takes about 40 us, and the tail switches in the bias tree kick NG by about 12 mV within
+a nanosecond of the pin edge. Without a mend the output left the band between its old and new
+values by up to 13.8 dB (asel bench, tt). The log cell stays as drawn, so the mend holds IOUT at its
+last value instead: Mout's gate is held while Mc, and with it the loop, settles to the new α.
+
+Mout's gate TG is fed from TF through an always-on pair and a switch, both in the output stage. The
+pair (XMHR, pfet_01v8_lvt with its gate at VSS, and XMHRN, nfet_01v8_lvt with its gate at VDD) is
+0.2 to 1.1 MOhm over the corners for TF from 0.6 to 1.5 V, so TG lags TF by 0.1 to 0.4 us. This
+keeps the NG kick, which reaches TF within 2 ns, off TG until the switch has opened, and it keeps
+the pole of the output path above 400 kHz. The switch is a minimum pair (XMHP and XMHN, gates HOLD
+and HOLDB), whose two channel charges partly cancel at the opening.
+
+The leaf seslog_hold drives HOLD. An edge on either ASEL pin, taken at the pins and not at U1 and
+U2, which move at every edge of EN, charges the timer node CH within 10 ns through one of four
+series pfet pairs, each pair enabled for 0.1 to 0.3 us by a delayed copy of its pin. Both bits
+changing at the same instant give one hold. CH (1.1 pF) then falls at 12.5 nA, four units of the
+bias tree's NG in series, and an lvt clamp stops it near 0.2 V, as in the release timer. HOLD rises
+within a few nanoseconds of CH and falls at 12.5 nA into about 0.1 pF once CH has crossed the
+detector, so the switch closes over several microseconds, and HOLDB rises only once HOLD is low. A
+fast closing shared the held charge with TF and kicked the loop, and it drove Mout's gate fast
+enough to reach IOUT through its drain capacitance. The hold lasts about 100 us at tt.
+
+The pull-up of CH is enabled, and CH and HOLD are held low, by RUNB, so the hold is idle, and the
+output stage tracking, in power-down, through the wake-up mute and after power-up. An ASEL change
+while EN is low therefore starts no hold, and one during the wake-up mute is not held either; the
+loop then settles behind the mute, and a change 100 us after EN leaves only the slow tail of
+released slices after the release (scratch, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - Size
+     - Reason
+   * - XMHR, XMHRN (seslog_outstage)
+     - pfet_01v8_lvt, nfet_01v8_lvt
+     - W = 0.42, L = 8 and 16
+     - TG lags TF by 0.1 to 0.4 us at every corner and TF
+   * - XMHP, XMHN (seslog_outstage)
+     - pfet_01v8, nfet_01v8
+     - W = 0.42, L = 0.15
+     - least channel charge on the held gate
+   * - XCH, XMS1..4
+     - cap_mim_m3_1, nfet_01v8 on NG
+     - 23 × 23 um, W/L = 0.5/5
+     - about 100 us of hold; small units keep NG's wake-up time
+   * - XMR*, XMF*, XMEN
+     - pfet_01v8
+     - W = 4, L = 0.25
+     - CH past the detector within 10 ns; L = 0.25 for pA leakage at ff_hot
+   * - XMHS1..4, XMHC, XCHR
+     - nfet_01v8 on NG, nfet_01v8_lvt clamp, cap_mim_m3_1
+     - W/L = 0.5/5, W/L = 1/1, 4 × 4 um
+     - closing ramp of several us without a kick on NG
+
+The asel bench (benches/asel.sp, schematic leaves with the extracted log cell) gives an excursion
+of at most 0.49 dB at tt, 0.36 dB at ss_cold and 0.69 dB at ff_hot over the six changes at 10 nA,
+100 nA and 1 uA, against up to 13.8 dB without the hold, and settle times of 129 to 132 us at tt,
+156 to 160 us at ss_cold and 105 to 108 us at ff_hot. The hold at ss_cold is longer than the
+function bench's 150 us steps, so the function row fails there (doc/notes/asel_hold.rst).
+
 4. Supply steps
 ===============
 

@@ -12,7 +12,7 @@ that lasts 100 to 170 us.
 
 The log cell stays as drawn. The gate of Mout is held instead. A new leaf, seslog_hold, opens a
 switch between TF and Mout's gate for about 100 us after any edge on the ASEL pins, and the gate of
-Mout then keeps its last value. Four faults were met on the way, each in a scratch run at tt or
+Mout then keeps its last value. Five faults were met on the way, each in a scratch run at tt or
 ff_hot:
 
 - The first hold opened 12 ns after the pin edge, while TF had already moved by 10 mV. An
@@ -28,6 +28,16 @@ ff_hot:
 - A 50 nA unit that let HOLD fall to VSS entered triode at the end of the ramp and kicked NG by
   about 2 mV, a 1 dB dip at ff_hot 5 us after the hold. An lvt clamp on the unit's drain, as in the
   release timer, keeps it saturated.
+- The hold's eight sink units first had the bias tree's size (W = 2, L = 20). Their 2.7 pF of gate
+  on NG slowed the bias at wake-up: the release moved from 119 to 142 us after EN at tt and the
+  wake-up peak reached +3.3 dB. With units of W/L = 0.5/5 the wakeup bench at tt gives 119.4 us and
+  +1.58 dB, against 119.0 us and +1.45 dB before the hold.
 
 The hold is enabled only after the release (RUNB low), so power-up, wake-up and ASEL changes while
 EN is low start no hold. doc/architecture.rst section 3.1 gives the design and its figures.
+
+Open: the smaller units carry less current than the bias tree's at the slow corner, and the hold
+lasts 157 us at ss_cold (129 us at tt, 105 us at ff_hot, asel bench). The function bench changes
+ASEL with 150 us steps and reads the last 10 us of each, so at ss_cold two of its points still read
+the held value (+30.1 dB) and the function row fails there. Units of W/L = 1/10, or a smaller CH,
+should bring the hold near 100 us; neither was run.
