@@ -230,7 +230,7 @@ bias tree's NG in series, and an lvt clamp stops it near 0.2 V, as in the releas
 within a few nanoseconds of CH and falls at 12.5 nA into about 0.1 pF once CH has crossed the
 detector, so the switch closes over several microseconds, and HOLDB rises only once HOLD is low. A
 fast closing shared the held charge with TF and kicked the loop, and it drove Mout's gate fast
-enough to reach IOUT through its drain capacitance. The hold lasts about 100 us at tt.
+enough to reach IOUT through its drain capacitance. The hold lasts about 110 us at tt.
 
 The pull-up of CH is enabled, and CH and HOLD are held low, by RUNB, so the hold is idle, and the
 output stage tracking, in power-down, through the wake-up mute and after power-up. An ASEL change
@@ -255,22 +255,23 @@ released slices after the release (scratch, tt).
      - least channel charge on the held gate
    * - XCH, XMS1..4
      - cap_mim_m3_1, nfet_01v8 on NG
-     - 23 × 23 um, W/L = 0.5/5
-     - about 100 us of hold; small units keep NG's wake-up time
+     - 23 × 23 um, W/L = 1/10
+     - 110 to 140 us of hold; units smaller than the bias tree's keep NG's wake-up time
    * - XMR*, XMF*, XMEN
      - pfet_01v8
      - W = 4, L = 0.25
      - CH past the detector within 10 ns; L = 0.25 for pA leakage at ff_hot
    * - XMHS1..4, XMHC, XCHR
      - nfet_01v8 on NG, nfet_01v8_lvt clamp, cap_mim_m3_1
-     - W/L = 0.5/5, W/L = 1/1, 4 × 4 um
+     - W/L = 1/10, W/L = 1/1, 4 × 4 um
      - closing ramp of several us without a kick on NG
 
-The asel bench (benches/asel.sp, schematic leaves with the extracted log cell) gives an excursion
-of at most 0.49 dB at tt, 0.36 dB at ss_cold and 0.69 dB at ff_hot over the six changes at 10 nA,
-100 nA and 1 uA, against up to 13.8 dB without the hold, and settle times of 129 to 132 us at tt,
-156 to 160 us at ss_cold and 105 to 108 us at ff_hot. The hold at ss_cold is longer than the
-function bench's 150 us steps, so the function row fails there (doc/notes/asel_hold.rst).
+The asel bench (benches/asel.sp, schematic leaves with the extracted log cell, ``signoff sim`` at
+each corner after the units took W/L = 1/10) gives an excursion of at most 0.49 dB at tt, 0.36 dB at
+ss_cold and 0.69 dB at ff_hot over the six changes at 10 nA, 100 nA and 1 uA, against up to 13.8 dB
+without the hold, and settle times of at most 128 us at tt, 137 us at ss_cold and 115 us at ff_hot.
+Units of W/L = 0.5/5 held for 157 us at ss_cold, longer than the function bench's 150 us steps, and
+failed the function row there (doc/notes/asel_hold.rst).
 
 4. Supply steps
 ===============
@@ -281,11 +282,17 @@ current the dip halved and the Iout deviation fell only to −3.0/+2.7 dB. The r
 which followed VDD by 163 of 180 mV, because Cc (2 pF to VDD) shares VC with about 0.2 pF of OTA drain
 junctions to VSS. The first follower stage made the step worse (−5.7/+9.4 dB with the lower VG, −7.7/+6.1 dB with the
 old one, scratch). The narrower MK of 2.1 cuts VC's capacitance to VSS, and VG keeps its diode at four times its
-current, which halves its dip (124 to 63 mV). On the final circuit with the log cell extracted the
-step still moves Iout by −6.8 and +6.3 dB at tt. The trace shows why: the step moves all four pair
-sources through their wells, they recover at rates set by their own currents and capacitances, and
-the loop answers the differential error that this leaves for about 10 us. That part is not mended
-and stands open. The datasheet reports the step and the supply rejection at 1, 10 and 100 kHz.
+current, which halves its dip (124 to 63 mV).
+
+The trace on the drawn cell (doc/notes/supply_step.rst) puts most of the step in the log pairs'
+wells at VDD. They move all four pair sources by body effect, and their gate-to-well capacitance
+drags VG down. Both OTAs take this as a common-mode step, their slow load mirrors let both cells
+source current into VC for a few microseconds, and VC lags the supply by about 40 mV. VG now runs
+at 1 uA, which cuts its dip from 46 to 10 mV. The supply bench steps by 180 mV inside each corner's
+range and moves Iout by −5.42 dB at tt, +4.93 dB at ss_cold and −5.86 dB at ff_hot. The aim of
+±2 dB needs the pair devices in a well tied to a node that ignores supply steps, which is a change of
+the drawn log cell, and stands open. The datasheet reports the step and the supply rejection at 1,
+10 and 100 kHz.
 
 5. Conformance
 ==============
@@ -317,7 +324,7 @@ The table gives the changed budgets against their rows.
      - Budget
      - Row
    * - supply power at tt, 100 nA, α = 1/2
-     - 2.25 uW as landed, plus up to 400 nA for Mf and 300 nA more for VG, at most 3.6 uW
+     - 2.25 uW as landed, plus up to 400 nA for Mf and 900 nA more for VG, at most 4.7 uW
      - at most 5.4 uW
    * - power-down current at ff_hot
      - 1.3 nA as landed, timer and mute add only junctions

@@ -328,3 +328,80 @@ findings below. None of them changes the architecture.
      - low
      - The 2 kHz component is fitted and compared as a depth.
      - tests/test_records.py; doc/envelope_table.rst
+
+5. Review of the drawn log cell: mode changes and the supply step
+=================================================================
+
+Runs outside the sign-off on the landed netlists, with the log cell extracted, found the mode
+changes and the supply step below. The table gives each finding with its failing case, the fix and
+the run that covers it. Figures after the fix are from ``signoff sim`` at the three corners on the
+schematic leaves with the extracted log cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - VDD ramped from 0 to 1.8 V in 10 us with EN and ASEL tied high, 100 nA, α = 1: Iout peaked
+       at 26 uA (+48 dB) 30 us in, +44 to +48 dB at every corner; a 1 ms ramp gave +12 to +31 dB.
+       TMR started at VSS and the latch set as soon as the logic had supply.
+     - high
+     - Supply detector seslog_por (release at 1.33, 1.44 and 1.17 V at tt, ss_cold and ff_hot)
+       clears the latch and precharges TMR. Peak after the fix at most +2.46 dB, settle at most
+       129.7 us.
+     - bench powerup, rows powerup_overshoot and powerup_settle; block bench por
+   * - M2
+     - ASEL from α = 1/4 to 1 at 10 nA gave +21.9 dB (tt) and +22.6 dB (ff_hot); at 100 nA,
+       where the law does not change, +14.3 to +15.5 dB; 1 to 1/4 at 100 nA dipped −7.3 to
+       −8.7 dB.
+     - high
+     - The gate of Mout is held through every ASEL pin edge by the leaf seslog_hold and a
+       switch in the output stage (doc/architecture.rst section 3.1). Excursion at most
+       0.69 dB, settle at most 137 us.
+     - bench asel, rows asel_excursion and asel_settle
+   * - M3
+     - The hold's timer units of W/L = 0.5/5 held for 157 us at ss_cold, longer than the function
+       bench's 150 us steps, and the function row read +30.1 dB there.
+     - high
+     - Units of W/L = 1/10. Function at ss_cold +0.78 dB.
+     - row function at ss_cold; bench asel
+   * - M4
+     - Every fall of EN puts a spike of about 3.4 uA for 2 ns (2.2 fC) into IOUT at tt (1.05 uA
+       at ss_cold). VCP is pulled to VSS within nanoseconds and turns the output cascode hard on.
+       The spike is older than this work.
+     - low
+     - Not mended. Open in signoff/pending (enable_fall_spike).
+     - scratch transient of the EN fall at tt
+   * - M5
+     - Each ASEL pin edge puts a spike of about 0.7 dB for under 1.5 ns into IOUT through the
+       bias tree, while the held gate stays still.
+     - low
+     - Not mended. The excursion figure includes it.
+     - row asel_excursion
+   * - M6
+     - No row held the output after an EN low pulse while running.
+     - medium
+     - benches/enable.sp runs EN low pulses of 0.5, 5 and 50 us at 100 nA, α = 1/2 and prints
+       the peak after the release over the level before (+0.55 dB at tt).
+     - row enable_overshoot
+   * - S1
+     - A 180 mV step of VDD in 1 us moved Iout by −7.2/+6.5 dB at tt, −6.4/+5.9 dB at ss_cold
+       and −7.6/+7.0 dB at ff_hot.
+     - medium
+     - Traced to the log pairs' wells at VDD (doc/notes/supply_step.rst). VG at 1 uA cuts its dip
+       from 46 to 10 mV. The step is −5.42, +4.93 and −5.86 dB at the three corners, against the
+       aim of ±2 dB, after three recorded attempts. Open in signoff/pending (supply_step).
+     - bench supply at every corner
+   * - S2
+     - Phase margin 47.1 degrees at ff_hot and 10 nA, and 30 nA bandwidth 22.6 kHz at ss_cold,
+       against the plan's 50 degrees and 25 kHz.
+     - low
+     - Three recorded attempts (doc/notes/loop_targets.rst) met neither without breaking the
+       exponent or conformance rows. FB's capacitance, which sets both, is in the drawn log
+       cell. Open in signoff/pending (loop_targets).
+     - bench loop at 10 nA, 100 nA and 1 uA; bench ac

@@ -43,6 +43,10 @@ FIGURES = [
     ("wakeup",   "settle_us",           "wake-up (us)",                None,   200.0),
     ("wakeup",   "overshoot_db",        "wake-up peak (dB)",           None,   3.0),
     ("powerdown", "supply_na",          "power-down current (nA)",     None,   50.0),
+    ("powerup",  "overshoot_db",        "power-up peak (dB)",          None,   3.0),
+    ("powerup",  "settle_us",           "power-up settle (us)",        None,   200.0),
+    ("asel",     "excursion_db",        "alpha change excursion (dB)", None,   3.0),
+    ("asel",     "settle_us",           "alpha change settle (us)",    None,   200.0),
 ]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")

@@ -36,8 +36,10 @@ ff_hot:
 The hold is enabled only after the release (RUNB low), so power-up, wake-up and ASEL changes while
 EN is low start no hold. doc/architecture.rst section 3.1 gives the design and its figures.
 
-Open: the smaller units carry less current than the bias tree's at the slow corner, and the hold
-lasts 157 us at ss_cold (129 us at tt, 105 us at ff_hot, asel bench). The function bench changes
+The units of W/L = 0.5/5 carried less current than the bias tree's at the slow corner, and the hold
+lasted 157 us at ss_cold (129 us at tt, 105 us at ff_hot, asel bench). The function bench changes
 ASEL with 150 us steps and reads the last 10 us of each, so at ss_cold two of its points still read
-the held value (+30.1 dB) and the function row fails there. Units of W/L = 1/10, or a smaller CH,
-should bring the hold near 100 us; neither was run.
+the held value (+30.1 dB) and the function row failed there. Units of W/L = 1/10 bring the asel
+settle time to 128 us at tt, 137 us at ss_cold and 115 us at ff_hot, and the function bench at
+ss_cold to +0.78 dB at worst. The wakeup bench then gives 136.0 us and +0.69 dB at ss_cold and
+130.0 us and +2.69 dB at ff_hot (``signoff sim`` at each corner, log cell extracted).

@@ -11,7 +11,9 @@ and an identical cell of four slices inside a feedback loop turns it back into a
 Because both cells are the same cell, UT and the transconductor's slope cancel and α is a count
 ratio of slices. VC drives the output mirror through a level-shifting source follower, which keeps
 VC clear of the OTA loads and of the OTA floor at every process card, and a release timer holds
-IOUT open after each wake-up until the loop has settled. The log cell is drawn in Magic and every
+IOUT open after each wake-up until the loop has settled. A supply detector clears that timer after
+every supply ramp, and the gate of the output device is held through every change of ASEL until
+the loop has settled to the new α. The log cell is drawn in Magic and every
 figure below simulates its extracted netlist, with the other leaves from their schematics.
 
 ## Block diagram
@@ -24,11 +26,12 @@ IIN ◄─ seslog_inmirror ── Iin ──► SA ┐
                   IW (bias) ───────► SA ┐                                  │    (Cc, follower)   │          ▲
               FB (Mc current) ─────► SB ├─ xantilog: seslog_logcell ─ OUT ─┘                     │ Mc       │ RUN, RUNB
           four slices on (bias) ◄─ T1..T4 ──┘                                                    │          │
-                          ▲                                                                      │   seslog_start
-                          └──────────────────────────────── FB ◄────────────────────────────────┘   (release timer)
+                          ▲                                                                      │   seslog_start, seslog_por
+                          └──────────────────────────────── FB ◄────────────────────────────────┘   (release timer, supply detector)
 
 IREF ──► seslog_bias ──► VG (both cells), VCP (cascodes), IX, IW, eight 50 nA tail units, TF, TT
 EN, ASEL[1:0] ──► seslog_ctrl ──► ON, ONB, U1, U2 ──► switches in bias, inmirror, outstage and start
+ASEL[1:0] ──► seslog_hold ──► HOLD, HOLDB ──► hold switch on the gate of Mout
 ```
 
 ## Results
@@ -116,13 +119,13 @@ rewrites a committed file in doc/.
 
 | Path | Contents |
 |---|---|
-| xschem/ | the five analog leaves (seslog_logcell, seslog_inmirror, seslog_outstage, seslog_bias, seslog_start) and the macro's symbol seslog.sym |
+| xschem/ | the seven analog leaves (seslog_logcell, seslog_inmirror, seslog_outstage, seslog_bias, seslog_start, seslog_por, seslog_hold) and the macro's symbol seslog.sym |
 | layout/ | the Magic scripts of the drawn log cell and its LEF, and the script of its picture |
 | views/ | seslog.v, the macro's pin view for the digital side |
 | rtl/ | seslog_ctrl, the ASEL and EN decode |
 | scripts/ctrl/ | synthesis script, the dont-use list shared with the flow, and the generator of the decoder's SPICE view |
 | spice/seslog.spice | the hand-written top level |
-| benches/ | ngspice decks of the sign-off benches around the harness benches/fixture.spice; benches/block/ holds the pair, slice, log cell offset and release timer benches |
+| benches/ | ngspice decks of the sign-off benches around the harness benches/fixture.spice; benches/block/ holds the pair, slice, log cell offset, release timer and supply detector benches |
 | seslog/ | measurement code (exponent fit, conformance, bandwidth, settle time) |
 | model/ | Verilog-A model, its parameter fit from block benches, and the model bench command (doc/model.rst) |
 | tb/, scripts/logic/, scripts/flow/ | the decoder's self-checking bench and its stock-flow run |
