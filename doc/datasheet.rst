@@ -10,7 +10,9 @@ sunk from IIN by the host, the result is sourced from IOUT into a load between 0
 VDD − 0.5 V, and the reference is sourced into IREF. The exponent is chosen by ASEL[1:0]. With EN
 low every branch is open and the macro draws leakage only. The input path still conducts, so a host
 source on IIN stays within the rails. After EN rises, IOUT stays open until a release timer fires
-115 to 121 µs later at the sign-off corners, so that the output never carries the loop's start-up.
+about 128 to 136 µs later at the sign-off corners, so that the output never carries the loop's
+start-up. A supply detector restarts that delay after every supply ramp, and the output is held at
+its last value through every change of ASEL until the loop has settled.
 
 2. Pins
 =======
@@ -513,38 +515,47 @@ the ±1 dB of the load_range row (section 5), from the sign-off run of section 5
 6.4 Wake-up
 -----------
 
-After EN rises the bias comes up in about 15 µs and the antilog loop settles behind the held
-output within 58 to 93 µs. The release timer then connects IOUT, and the output is within 1 dB of
-its final value 115.5 to 120.9 µs after EN at 100 nA. The highest output after the release over
-its final value is +1.45 dB at tt, +0.35 dB at ss_cold and +2.41 dB at ff_hot, each the highest
-of nine cases (three α at 10 nA, 100 nA and 1 µA), in the wakeup_overshoot row. The release delay of the timer alone (benches/block/start.sp)
+After EN rises the bias comes up in about 15 µs, the supply detector follows it, and the antilog
+loop settles behind the held output within about 63 to 102 µs. The release timer then connects
+IOUT, and the output is within 1 dB of its final value at most 136.0 µs after EN at 100 nA
+(ss_cold, sign-off run of section 5.1). The highest output after the release over its final value
+is at most +2.69 dB (ff_hot), the highest of nine cases at each corner (three α at 10 nA, 100 nA
+and 1 µA), in the wakeup_overshoot row. The release delay of the timer alone (benches/block/start.sp)
 is 99 µs at tt and moves by 0.85 to 1.17 times over the corners and crossings.
 
 6.5 Supply step and rejection
 -----------------------------
 
-A supply step from 1.8 to 1.62 V and back in 1 µs at tt, 100 nA and α = 1/2 (benches/supply.sp,
-``signoff sim signoff/seslog.toml supply --corner tt``, 2026-12-24, log cell extracted) moves Iout
-by −6.8 dB on the falling edge and +6.3 dB on the rising one. The output is back within 0.5 dB of
-its new level about 20 µs after each edge, and the DC shift between the two supplies is −0.05 dB.
-The rejection from .ac on the same bench is given below.
+A supply step of 180 mV in 1 µs and back, inside each corner's supply range (1.8 to 1.62 V at tt,
+1.62 to 1.8 V at ss_cold, 1.98 to 1.8 V at ff_hot), at 100 nA and α = 1/2 (benches/supply.sp,
+``signoff sim signoff/seslog.toml supply`` at each corner on 2026-12-24, log cell extracted) moves
+Iout by −5.42 dB at tt, +4.93 dB at ss_cold and −5.86 dB at ff_hot, the larger deviation of either
+edge. The rejection from .ac on the same bench is given below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Frequency
+   * - Iout change per volt of VDD (%/V)
      - 1 kHz
      - 10 kHz
      - 100 kHz
-   * - Iout change per volt of VDD (%/V)
-     - 4.8
+   * - tt
+     - 4.7
      - 61
-     - 559
+     - 474
+   * - ss_cold
+     - 4.8
+     - 59
+     - 438
+   * - ff_hot
+     - 4.8
+     - 67
+     - 516
 
-The step is larger than the first landing's −3.8/+3.1 dB. A supply step disturbs all four pair
-sources through their wells, and they recover at rates set by their currents, so the loop sees a
-differential error. The VG dip that the step causes is halved (124 to 62 mV) by the fourfold VG
-current, and the rest stands open in signoff/pending.
+A supply step moves all four log pair sources through their wells at VDD and drags VG with them.
+Both OTAs take this as a common-mode step, and their slow load mirrors let both cells source
+current into VC for a few microseconds. The aim of ±2 dB is not met and stands open in
+signoff/pending (doc/notes/supply_step.rst).
 
 6.6 Input steps
 ---------------
@@ -625,6 +636,44 @@ with a 2 kHz ripple on the input, so the two sets of figures compare only roughl
 and excursion are printed only when its settled value lies within 3 dB of the law and has moved by
 the law's step within half of it, so a dead output gives the settled error alone (−74 to −94 dB at
 α = 1 with EN held low, in a shortened scratch run).
+
+6.7 Mode changes
+----------------
+
+Each mode change below was run at tt, ss_cold and ff_hot on the schematic leaves with the log cell
+extracted, and its peak is held by a row of section 5.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Behaviour
+     - Bench and row
+   * - Supply ramp from 0 in 10 µs or 1 ms with EN high
+     - IOUT stays open until VDD passes the supply detector (1.33 V at tt, 1.44 V at ss_cold,
+       1.17 V at ff_hot, block bench por) and the release delay has run. On a 1 ms ramp the
+       output is released at 1.49, 1.61 and 1.31 V and moves only towards its final value.
+     - powerup, rows powerup_overshoot and powerup_settle
+   * - EN low for any time while running
+     - The release delay restarts. A 0.5, 5 and 50 µs low gives an output gap of 119, 128 and
+       178 µs at tt (122, 130 and 180 µs at ss_cold, 116, 125 and 175 µs at ff_hot).
+     - enable, row enable_overshoot
+   * - ASEL changed while running
+     - The gate of Mout is held at its last value for about 110 µs at tt (up to 137 µs at
+       ss_cold) while the loop settles to the new α, then the output moves to the new value
+       over several µs.
+     - asel, rows asel_excursion and asel_settle
+   * - ASEL changed while EN is low or during the wake-up delay
+     - No hold. The loop settles behind the wake-up mute.
+     - wakeup
+
+The gap figures were taken on the circuit before VG was raised to 1 µA and the hold was added. Every fall of EN puts a spike of about 3.4 µA for 2 ns
+(2.2 fC) into IOUT at tt, and each ASEL pin edge one of about 0.7 dB for under 1.5 ns. The first is
+open in signoff/pending and the second is inside the asel_excursion figure.
+
+With no input (IIN open) the output sits at 32.9 nA at α = 1/4, 9.30 nA at α = 1/2 and 0.17 nA at
+α = 1 at tt (enable bench, mean over 1.8 to 2 ms after EN). The input leakage and the 10 GΩ shunt of
+the bench source set the input there, far below the 10 nA of the range.
 
 7. Plots
 ========

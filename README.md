@@ -37,7 +37,7 @@ ASEL[1:0] ──► seslog_hold ──► HOLD, HOLDB ──► hold switch on t
 ## Results
 
 The table gives every row of the locked limits and of the project's own with its measured worst
-case, from the sign-off run `signoff run signoff/seslog.toml` of 2026-12-24 (04:02 UTC) at the corners tt (1.8 V, 27 °C),
+case, from the sign-off run `signoff run signoff/seslog.toml` of 2026-12-24 (14:13 UTC, in a fresh clone by `.ci/run`) at the corners tt (1.8 V, 27 °C),
 ss_cold (1.62 V, 0 °C, high R and C) and ff_hot (1.98 V, 70 °C, low R and C). The log cell is
 simulated from its extracted layout (capacitance only) and the other leaves and the control decoder
 (synthesised to sky130_fd_sc_hd cells) from their schematic netlists. The drawn cell has its own
@@ -49,13 +49,13 @@ offset row. Both runs end SIGNOFF PASS.
 | conformance, 10 nA to 1 µA, α = 1/2 | ±1 dB | +0.87 dB | ss_cold | extracted log cell |
 | exponent, 30 to 300 nA, each α | ±5 % | −1.41 % | ss_cold | extracted log cell |
 | balance_mismatch, Iin = Ix, α = 1/2, 3σ of 30 samples | ±2 dB | −1.44 dB | tt | extracted log cell |
-| bandwidth at 30 nA | ≥ 20 kHz | 22.6 kHz | ss_cold | extracted log cell |
-| power, 100 nA, α = 1/2 | ≤ 5.4 µW | 3.19 µW | tt | extracted log cell |
-| powerdown, no input | ≤ 50 nA | 2.18 nA | ff_hot | extracted log cell |
-| wakeup to 1 dB, 100 nA | ≤ 200 µs | 120.9 µs | ss_cold | extracted log cell |
+| bandwidth at 30 nA | ≥ 20 kHz | 22.7 kHz | ss_cold | extracted log cell |
+| power, 100 nA, α = 1/2 | ≤ 5.4 µW | 4.36 µW | tt | extracted log cell |
+| powerdown, no input | ≤ 50 nA | 2.30 nA | ff_hot | extracted log cell |
+| wakeup to 1 dB, 100 nA | ≤ 200 µs | 136.0 µs | ss_cold | extracted log cell |
 | function_typical, each α, 10 nA to 1 µA | ±1 dB | +0.72 dB | tt | extracted log cell |
-| function, each α, every corner | ±1 dB | +0.82 dB | ss_cold | extracted log cell |
-| loop_stability, Iout = 10 nA and 1 µA | ≥ 45° | 47.1° | ff_hot | extracted log cell |
+| function, each α, every corner | ±1 dB | +0.78 dB | ss_cold | extracted log cell |
+| loop_stability, Iout = 10 nA, 100 nA and 1 µA | ≥ 45° | 47.0° | ff_hot | extracted log cell |
 | model_agreement, 7 inputs, each α | ±0.5 dB | −0.04 dB | tt | model against transistors |
 | logic_bench, 272 checks | 0 failures | 0 | RTL in Icarus | RTL |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus | RTL |
@@ -64,7 +64,12 @@ offset row. Both runs end SIGNOFF PASS.
 | vc_top_margin, VDD − VC at 10 nA (own row) | ≥ 0.2 V | 0.307 V | ff_hot | extracted log cell |
 | vc_floor_margin, VC over the OTA floor at 1 µA (own row) | ≥ 0.1 V | 0.230 V | ss_cold | extracted log cell |
 | load_range, IOUT at 0.2 V and VDD − 0.5 V (own row) | ±1 dB | +0.87 dB | ss_cold | extracted log cell |
-| wakeup_overshoot, 27 cases (own row) | ≤ +3 dB | +2.41 dB | ff_hot | extracted log cell |
+| wakeup_overshoot, 27 cases (own row) | ≤ +3 dB | +2.69 dB | ff_hot | extracted log cell |
+| powerup_overshoot, 10 µs and 1 ms supply ramps, EN high (own row) | ≤ +3 dB | +2.69 dB | ff_hot | extracted log cell |
+| powerup_settle, end of the ramp to 1 dB of the law (own row) | ≤ 200 µs | 140.3 µs | ss_cold | extracted log cell |
+| asel_excursion, six α changes at three inputs (own row) | ≤ 3 dB | 0.69 dB | ff_hot | extracted log cell |
+| asel_settle (own row) | ≤ 200 µs | 137.2 µs | ss_cold | extracted log cell |
+| enable_overshoot, EN low pulses of 0.5 to 50 µs (own row) | ≤ +3 dB | +0.67 dB | ff_hot | extracted log cell |
 | slice_offset, drawn log cell, 3σ of 30 samples (own row) | ±7 mV | +4.31 mV | ff_hot | extracted log cell |
 | conformance_tight (stretch) | ±0.5 dB | +0.76 dB, missed | tt | extracted log cell |
 
@@ -76,7 +81,8 @@ the logic bench catches; and the log pair's source strips stopped one short in t
 which LVS catches. All four were caught in the runs above.
 
 The stretch row is out of reach with the transconductors' tanh residual, about 0.5 dB at the ends
-of the range. What is still open (the conformance margin at the crossings, the supply step) is
+of the range. What is still open (the conformance margin at the crossings, the supply step, the loop targets and
+the spike at each fall of EN) is
 listed in signoff/pending, which CI prints. doc/architecture.rst has the design of the output stage
 and the start-up, doc/crossings_table.rst the crossings run outside CI, and doc/transfer_tt.png,
 written by `make transfer`, the transfer curve at tt.
