@@ -395,6 +395,11 @@ def _parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
 
+    # columns of the transient records
+    record = argparse.ArgumentParser(add_help=False)
+    record.add_argument("--time", default="time", help="time column")
+    record.add_argument("--iout", default="iout", help="output current column")
+
     parser = argparse.ArgumentParser(
         prog="python3 -m seslog.post",
         description="Print Seslog sign-off figures as 'name = number' lines.")
@@ -417,7 +422,7 @@ def _parser():
     bench.add_argument("--magnitude", default="magnitude", help="linear magnitude column")
     bench.set_defaults(run=ac)
 
-    bench = benches.add_parser("wakeup", parents=[common], help="settling after wake-up")
+    bench = benches.add_parser("wakeup", parents=[common, record], help="settling after wake-up")
     bench.add_argument("--t-start", type=float, required=True, metavar="SECONDS",
                        help="time of the wake-up event")
     bench.add_argument("--file", default=WAKEUP_FILE,
@@ -426,12 +431,10 @@ def _parser():
                        help="input levels of the records, as 10n or 1u")
     bench.add_argument("--settle-level", default=SETTLE_LEVEL,
                        help="input level at which the wake-up time is taken")
-    bench.add_argument("--time", default="time", help="time column")
-    bench.add_argument("--iout", default="iout", help="output current column")
     bench.add_argument("--vc", default="vc", help="loop node voltage column")
     bench.set_defaults(run=wakeup)
 
-    bench = benches.add_parser("powerup", parents=[common], help="output after a supply ramp")
+    bench = benches.add_parser("powerup", parents=[common, record], help="output after a supply ramp")
     bench.add_argument("--file", default=POWERUP_FILE,
                        help="data file pattern with {ramp}, {code} and {level}")
     bench.add_argument("--ramps", nargs="+", default=list(POWERUP_RAMPS),
@@ -440,19 +443,15 @@ def _parser():
                        help="ASEL codes of the records")
     bench.add_argument("--levels", nargs="+", default=list(WAKEUP_LEVELS),
                        help="input levels of the records, as 10n or 1u")
-    bench.add_argument("--time", default="time", help="time column")
-    bench.add_argument("--iout", default="iout", help="output current column")
     bench.add_argument("--supply", default="supply_v", help="supply voltage column")
     bench.add_argument("--porb", default="porb", help="supply detector output column")
     bench.set_defaults(run=powerup)
 
-    bench = benches.add_parser("supply", parents=[common], help="supply step and rejection")
+    bench = benches.add_parser("supply", parents=[common, record], help="supply step and rejection")
     bench.add_argument("--step-file", default=SUPPLY_FILE, help="transient record of the step")
     bench.add_argument("--rejection-file", default=REJECTION_FILE, help="rejection against frequency")
     bench.add_argument("--iin", type=float, default=SUPPLY_IIN, help="input current of the record, A")
     bench.add_argument("--alpha", type=float, default=SUPPLY_ALPHA, help="exponent of the record")
-    bench.add_argument("--time", default="time", help="time column")
-    bench.add_argument("--iout", default="iout", help="output current column")
     bench.add_argument("--supply", default="vmacro", help="macro supply column")
     bench.add_argument("--frequency", default="frequency", help="frequency column")
     bench.add_argument("--rejection", default="rejection", help="rejection column, %%/V")
@@ -467,12 +466,10 @@ def _parser():
     bench.add_argument("--imag", default="gain_im", help="imaginary part of the loop gain")
     bench.set_defaults(run=loop)
 
-    bench = benches.add_parser("asel", parents=[common], help="output through changes of alpha")
+    bench = benches.add_parser("asel", parents=[common, record], help="output through changes of alpha")
     bench.add_argument("--file", default=ASEL_FILE, help="data file pattern with {level}")
     bench.add_argument("--levels", nargs="+", default=list(ASEL_LEVELS),
                        help="input levels of the records, as 10n or 1u")
-    bench.add_argument("--time", default="time", help="time column")
-    bench.add_argument("--iout", default="iout", help="output current column")
     bench.add_argument("--asel1", default="a1", help="ASEL1 pin voltage column")
     bench.add_argument("--asel0", default="a0", help="ASEL0 pin voltage column")
     bench.add_argument("--vdd", default="vdd", help="supply voltage column")
