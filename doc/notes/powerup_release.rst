@@ -34,3 +34,7 @@ Three faults of the first tries are worth keeping:
   voltage of 0.9 V, and +0.26 dB even at L = 20, which made the final values at 10 nA miss the
   law by more than 1 dB. The host is now a cascoded mirror whose drains are held at 0.15 V by a
   replica bias, within 0.03 dB from 0.3 to 1.3 V on the pin at every corner.
+
+The powerup bench holds twelve records, six of them 1.3 ms long at steps of at most 0.1 us. One
+sign-off run, made while a second one loaded the machine, stopped it at tt after the default
+30 minutes. The bench now may take 60 minutes.
