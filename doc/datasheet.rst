@@ -11,8 +11,11 @@ VDD − 0.5 V, and the reference is sourced into IREF. The exponent is chosen by
 low every branch is open and the macro draws leakage only. The input path still conducts, so a host
 source on IIN stays within the rails. After EN rises, IOUT stays open until a release timer fires
 about 128 to 136 µs later at the sign-off corners, so that the output never carries the loop's
-start-up. A supply detector restarts that delay after every supply ramp, and the output is held at
-its last value through every change of ASEL until the loop has settled.
+start-up. A supply detector restarts that delay after a supply ramp from below its threshold
+(section 6.7). A dip of VDD below the operating range that stays above the threshold is not muted,
+and one below it only once the detector has seen it, so IOUT can carry the loop's recovery after
+such a dip. The output is held at its last value through every change of ASEL until the loop has
+settled.
 
 2. Pins
 =======
@@ -97,8 +100,10 @@ The specification's ranges also allow corners that the sign-off does not hold. T
 benches are run outside CI (``make crossings``, scripts/crossings.py) at six crossings: ff at 70 °C
 and 1.62 V, ss at 0 °C and 1.98 V, ss with low and ff with high resistors and capacitors, and the
 skew cards sf at 0 °C and 1.62 V and fs at 70 °C and 1.98 V. doc/crossings.rst describes them and
-doc/crossings_table.rst holds their figures. The closest is ss at 0 °C and 1.98 V, where
-conformance reaches +1.01 dB against ±1 dB, and that case stands open in signoff/pending.
+doc/crossings_table.rst holds their figures. That table was written on the circuit before the
+supply detector and the α hold were added, and its wake-up figures are low for the present
+circuit. The closest is ss at 0 °C and 1.98 V, where conformance reaches +1.01 dB against ±1 dB,
+and that case stands open in signoff/pending.
 
 3.3 Input, reference and load
 -----------------------------
@@ -259,12 +264,14 @@ logic_bench rows in the same run, and the layout fault of the drawn cell by LVS.
 5.2 Figures at each corner
 --------------------------
 
-The table gives the figures at each sign-off corner, least to greatest where a bench prints
-several. They are from ``signoff run signoff/seslog.toml`` of 2026-12-24 (04:02 UTC) on the
-schematic netlists with the log cell extracted. The bandwidth at tt and ff_hot and the power at
-ss_cold and ff_hot, which the run does not hold, are from ``signoff sim signoff/seslog.toml ac``
-(``make plots``) and ``signoff sim signoff/seslog.toml power --corner CORNER`` on the same netlists
-and the same day.
+The table gives the figures at each sign-off corner from the run that section 5.1 names,
+``signoff run signoff/seslog.toml`` of 2026-12-24 (14:13 UTC), on the schematic netlists with the
+log cell extracted. The reports of that run were kept only as the worst figure of each row and its
+corner, so a cell holds the worst figure at its corner and a dash marks a figure that is
+withdrawn. The bandwidth at tt and ff_hot and the supply power at ss_cold and ff_hot were not run
+on the present circuit, since their rows hold one corner each. The other withdrawn cells, and the
+IIN pin voltage in power-down, were run at every corner by that run, but their figures there were
+not kept.
 
 .. list-table::
    :header-rows: 1
@@ -274,81 +281,76 @@ and the same day.
      - ss_cold
      - ff_hot
      - Limit
-   * - conformance at α = 1/2 (dB)
-     - +0.01 to +0.76
-     - +0.11 to +0.87
-     - −0.18 to +0.60
+   * - conformance at α = 1/2, largest (dB)
+     - +0.76
+     - +0.87
+     - —
      - ±1
-   * - exponent error, each α (%)
-     - −1.32 to −0.98
-     - −1.41 to −1.13
-     - −1.26 to −0.94
+   * - exponent error, each α, largest (%)
+     - —
+     - −1.41
+     - —
      - ±5
-   * - function error, each α, 10 nA to 1 µA (dB)
-     - −0.13 to +0.72
-     - +0.01 to +0.82
-     - −0.31 to +0.56
+   * - function error, each α, 10 nA to 1 µA, largest (dB)
+     - +0.72
+     - +0.78
+     - —
      - ±1
-   * - error into IOUT at 0.2 V and VDD − 0.5 V (dB)
-     - −0.13 to +0.76
-     - +0.01 to +0.87
-     - −0.32 to +0.60
+   * - error into IOUT at 0.2 V and VDD − 0.5 V, largest (dB)
+     - —
+     - +0.87
+     - —
      - ±1
-   * - bandwidth at 30 nA, each α (kHz)
-     - 24.0 to 28.6
-     - 22.6 to 26.5
-     - 24.9 to 30.0
+   * - bandwidth at 30 nA, lowest (kHz)
+     - —
+     - 22.7
+     - —
      - ≥ 20 at ss_cold
-   * - phase margin, Iout = 10 nA and 1 µA (degrees)
-     - 50.4 and 82.3
-     - 54.1 and 84.2
-     - 47.1 and 80.0
+   * - phase margin, Iout = 10 nA, 100 nA and 1 µA, lowest (degrees)
+     - —
+     - —
+     - 47.0
      - ≥ 45
    * - VDD − VC at 10 nA, lowest (V)
-     - 0.351
-     - 0.377
+     - —
+     - —
      - 0.307
      - ≥ 0.2
    * - VC over the log OTA floor at 1 µA, lowest (V)
-     - 0.456
+     - —
      - 0.230
-     - 0.721
+     - —
      - ≥ 0.1
-   * - wake-up to 1 dB at 100 nA (µs)
-     - 118.9
-     - 120.9
-     - 115.9
+   * - wake-up to 1 dB at 100 nA, longest (µs)
+     - —
+     - 136.0
+     - —
      - ≤ 200
-   * - output peak after EN over final, 9 cases each (dB)
-     - +1.45
-     - +0.35
-     - +2.41
+   * - output peak after EN over final, 9 cases each, highest (dB)
+     - —
+     - —
+     - +2.69
      - ≤ +3
    * - power-down supply current (nA)
-     - 1.15
-     - 0.89
-     - 2.18
+     - —
+     - —
+     - 2.30
      - ≤ 50
-   * - IIN pin voltage with 1 µA in power-down (V)
-     - 0.72
-     - 0.49
-     - 0.99
-     -
    * - supply power at 100 nA, α = 1/2 (µW)
-     - 3.19
-     - 2.85
-     - 3.53
+     - 4.36
+     - —
+     - —
      - ≤ 5.4 at tt
-   * - model against transistors, 7 inputs, each α (dB)
-     - −0.04 to +0.01
-     - −0.04 to +0.01
-     - −0.04 to +0.02
+   * - model against transistors, 7 inputs, each α, largest (dB)
+     - −0.04
+     - —
+     - —
      - ±0.5
 
-The output error at Iin = Ix under mismatch (30 samples at tt, α = 1/2) has a 3σ spread of
-−1.44 to +1.42 dB about the mean, against ±2 dB. The stretch row, conformance within ±0.5 dB at
-tt, is missed with +0.76 dB. The tanh residual of the transconductors gives about 0.5 dB of that at
-the ends of the range, and doc/notes/conformance_attempts.rst records the attempts at the rest.
+The output error at Iin = Ix under mismatch (30 samples, α = 1/2, 3σ) is worst at tt with
+−1.44 dB, against ±2 dB. The stretch row, conformance within ±0.5 dB at tt, is missed with
++0.76 dB. The tanh residual of the transconductors gives about 0.5 dB of that at the ends of the
+range, and doc/notes/conformance_attempts.rst records the attempts at the rest.
 
 6. Integration
 ==============
@@ -510,7 +512,9 @@ than a factor of two from α·Iout/Iin, so a dead output gives none.
 benches/load.sp holds IOUT at 0.2 V and at VDD − 0.5 V (1.3 V at tt, 1.12 V at ss_cold, 1.48 V at
 ff_hot) and sweeps the input over 10 nA to 1 µA at each α. The error from the law at both ends is
 −0.13 to +0.76 dB at tt, +0.01 to +0.87 dB at ss_cold and −0.32 to +0.60 dB at ff_hot, against
-the ±1 dB of the load_range row (section 5), from the sign-off run of section 5.2.
+the ±1 dB of the load_range row (section 5). These ranges are from the sign-off run of 2026-12-24
+(04:02 UTC), on the circuit before VG was raised to 1 µA and the supply detector and the α hold
+were added. The run of section 5.1 gives the row's worst as +0.87 dB at ss_cold.
 
 6.4 Wake-up
 -----------
@@ -640,8 +644,9 @@ the law's step within half of it, so a dead output gives the settled error alone
 6.7 Mode changes
 ----------------
 
-Each mode change below was run at tt, ss_cold and ff_hot on the schematic leaves with the log cell
-extracted, and its peak is held by a row of section 5.1.
+Each mode change below but the supply dip was run at tt, ss_cold and ff_hot on the schematic
+leaves with the log cell extracted, and its peak is held by a row of section 5.1. No bench runs
+the supply dip and no row holds it, and it stands open in signoff/pending (supply_dip).
 
 .. list-table::
    :header-rows: 1
@@ -666,6 +671,10 @@ extracted, and its peak is held by a row of section 5.1.
    * - ASEL changed while EN is low or during the wake-up delay
      - No hold. The loop settles behind the wake-up mute.
      - wakeup
+   * - Supply dip below 1.62 V with EN high
+     - Not muted while VDD stays above the detector's threshold, and muted below it only once the
+       detector fires. IOUT then carries the loop's recovery after VDD returns.
+     - none
 
 The gap figures were taken on the circuit before VG was raised to 1 µA and the hold was added. Every fall of EN puts a spike of about 3.4 µA for 2 ns
 (2.2 fC) into IOUT at tt, and each ASEL pin edge one of about 0.7 dB for under 1.5 ns. The first is

@@ -405,3 +405,9 @@ schematic leaves with the extracted log cell.
        exponent or conformance rows. FB's capacitance, which sets both, is in the drawn log
        cell. Open in signoff/pending (loop_targets).
      - bench loop at 10 nA, 100 nA and 1 uA; bench ac
+   * - D1
+     - The documents claimed a mute after every supply ramp, and gave corner and crossing figures
+       from the circuit before the supply detector and the α hold.
+     - medium
+     - Claim narrowed; stale figures withdrawn or marked.
+     - none; supply_dip open

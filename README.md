@@ -11,9 +11,11 @@ and an identical cell of four slices inside a feedback loop turns it back into a
 Because both cells are the same cell, UT and the transconductor's slope cancel and α is a count
 ratio of slices. VC drives the output mirror through a level-shifting source follower, which keeps
 VC clear of the OTA loads and of the OTA floor at every process card, and a release timer holds
-IOUT open after each wake-up until the loop has settled. A supply detector clears that timer after
-every supply ramp, and the gate of the output device is held through every change of ASEL until
-the loop has settled to the new α. The log cell is drawn in Magic and every
+IOUT open after each wake-up until the loop has settled. A supply detector restarts that delay
+after a supply ramp from below its threshold (datasheet section 6.7). A dip of VDD below the
+operating range that stays above the threshold is not muted, and one below it only once the
+detector has seen it, so IOUT can carry the loop's recovery after such a dip. The gate of the
+output device is held through every change of ASEL until the loop has settled to the new α. The log cell is drawn in Magic and every
 figure below simulates its extracted netlist, with the other leaves from their schematics.
 
 ## Block diagram
@@ -81,14 +83,14 @@ the logic bench catches; and the log pair's source strips stopped one short in t
 which LVS catches. All four were caught in the runs above.
 
 The stretch row is out of reach with the transconductors' tanh residual, about 0.5 dB at the ends
-of the range. What is still open (the conformance margin at the crossings, the supply step, the loop targets and
-the spike at each fall of EN) is
-listed in signoff/pending, which CI prints. doc/architecture.rst has the design of the output stage
+of the range. What is still open (the conformance margin at the crossings, the supply step, the
+loop targets, the spike at each fall of EN and the supply dip below the range) is listed in
+signoff/pending, which CI prints. doc/architecture.rst has the design of the output stage
 and the start-up, doc/crossings_table.rst the crossings run outside CI, and doc/transfer_tt.png,
 written by `make transfer`, the transfer curve at tt.
 
-The datasheet, doc/datasheet.rst, holds the rest: the pins, the operating conditions, the figures
-at every corner, the pin voltages, noise, load range, wake-up and supply figures for integration,
+The datasheet, doc/datasheet.rst, holds the rest: the pins, the operating conditions, the worst
+figures by corner, the pin voltages, noise, load range, wake-up and supply figures for integration,
 and the plots written by `make plots`.
 
 ## Tools
