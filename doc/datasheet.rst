@@ -348,9 +348,9 @@ not kept.
      - ±0.5
 
 The output error at Iin = Ix under mismatch (30 samples, α = 1/2, 3σ) is worst at tt with
-−1.44 dB, against ±2 dB. The stretch row, conformance within ±0.5 dB at tt, is missed with
-+0.76 dB. The tanh residual of the transconductors gives about 0.5 dB of that at the ends of the
-range, and doc/notes/conformance_attempts.rst records the attempts at the rest.
+−1.44 dB, against ±2 dB. The stretch row, conformance within ±0.5 dB at tt, is missed there with
+a figure of +0.76 dB. The tanh residual of the transconductors gives about 0.5 dB of that at the
+ends of the range, and doc/notes/conformance_attempts.rst records the attempts at the rest.
 
 6. Integration
 ==============

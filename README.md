@@ -15,8 +15,9 @@ IOUT open after each wake-up until the loop has settled. A supply detector resta
 after a supply ramp from below its threshold (datasheet section 6.7). A dip of VDD below the
 operating range that stays above the threshold is not muted, and one below it only once the
 detector has seen it, so IOUT can carry the loop's recovery after such a dip. The gate of the
-output device is held through every change of ASEL until the loop has settled to the new α. The log cell is drawn in Magic and every
-figure below simulates its extracted netlist, with the other leaves from their schematics.
+output device is held through every change of ASEL until the loop has settled to the new α. The
+log cell is drawn in Magic and every figure below simulates its extracted netlist, with the other
+leaves from their schematics.
 
 ## Block diagram
 
